@@ -1,0 +1,102 @@
+# Pranull build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists arrays test signoff calibrate step oa2-noise plots clean
+
+all: netlists arrays cosim
+
+netlists: $(NETLISTS)
+
+$(NETLISTS): | arrays
+
+# Netlist each leaf cell as a subcircuit.
+# xschem runs with a private HOME and memory undo, so parallel runs and an empty HOME both work.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -n -s -q -x -o $(BUILD)/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# Type out the regular netlists and the segment schematic from their scripts.
+arrays:
+	python3 scripts/gen_arrays.py
+	python3 scripts/gen_segment.py
+
+# Sign off every configuration, then print what is still open.
+signoff: all
+	@passed=0; failed=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "signoff: $$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+test: signoff
+
+# Calibrate once at typical with the sensor 0.5 % out of balance.
+calibrate: all
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005
+
+# Recorded runs outside the rows.
+step: all
+	signoff sim benches/records.toml step --corner tt
+
+# Datasheet plots, written to doc/ by scripts/plot_datasheet.py from a sweep and a calibration at tt.
+plots: all
+	signoff sim signoff/pranull.toml sweep --corner tt
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005
+	python3 scripts/plot_datasheet.py build/signoff/pranull.sim.sweep/spec/sweep/tt \
+	  build/signoff/pranull.sim.calibrate/spec/calibrate/tt_imbalance_0.005/calibrate.txt --out doc
+
+oa2-noise: all
+	for corner in tt ss_cold ff_hot; do signoff sim benches/records.toml oa2_noise --corner $$corner; done
+
+clean:
+	rm -rf $(BUILD)
+
+# Calibration logic: Icarus testbench and the d_cosim library
+.PHONY: logic-bench logic-check cosim
+
+LOGIC_RTL := rtl/pranull_cal.sv
+COSIM_RTL := rtl/pranull_cal_cosim.sv $(LOGIC_RTL)
+COSIM_LIB := $(BUILD)/cosim/pranull_cal_cosim.so
+
+# The bench prints its figures and exits 0 once it has run; logic-check also insists on no failure.
+logic-bench: $(LOGIC_RTL) tests/logic/pranull_cal_tb.sv
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -o $(BUILD)/logic/pranull_cal_tb.vvp $^
+	vvp -n $(BUILD)/logic/pranull_cal_tb.vvp | tee $(BUILD)/logic/bench.log
+
+logic-check: logic-bench
+	@grep -q '^failures = 0$$' $(BUILD)/logic/bench.log || { echo "logic-check: the bench reported failures"; exit 1; }
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after a .v argument and writes .so for .sv sources,
+# so build in an empty folder and rename. Verilator compiles with -Os, never -march=native.
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf $(BUILD)/cosim
+	@mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module pranull_cal_cosim $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+# Calibration logic through the stock OpenROAD flow
+.PHONY: flow
+
+flow:
+	bash scripts/run_flow.sh

@@ -1,0 +1,17 @@
+Pranull output noise from 1 Hz to 1 kHz
+* Code 32 holds the d = 0 null. The sensor arms are plain resistors, so they add their thermal noise.
+.param code=32 imbalance=0
+.include benches/analog_fixture.spice
+
+xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp pranull_analog
+
+.control
+set num_threads=1
+* the supply serves as the noise input, which the output figure does not use
+alter @vsup[acmag] = 1
+noise v(vout, vmid) vsup dec 20 1 1k
+setplot noise2
+let total = onoise_total*1e6
+echo "out_uv_rms = $&total"
+.endc
+.end

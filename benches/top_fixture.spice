@@ -1,0 +1,34 @@
+* Pranull start-up bench fixture
+
+* vdd ramps from zero over 5 us and en rises at 7 us once vdd is final. The 1 MHz clock runs from the
+* start with its swing following the supply, so its first rising edge after en comes 0.3 us later.
+* Decks add the sensor arms and the analyses.
+.include spice/pranull.spice
+
+* supply ramp, and a zero-volt source that reads the IP's own vdd pin
+vsup vsup 0 pwl(0 0 5u {vdd})
+vpin vsup vdd 0
+
+* mid-rail reference follows the supply through its source impedance
+bmid vmid_src 0 v = v(vsup)/2
+rmid vmid_src vmid 1k
+
+* reference sink that loses its current below 0.2 V
+bsink iref 0 i = 10u*tanh(max(v(iref), 0)/0.07)
+
+* digital pins through 100 Ohm drivers
+ven en_src 0 pwl(0 0 7u 0 7.005u {vdd})
+ren en_src en 100
+vclk clk_unit 0 pulse(0 1 0.3u 2n 2n 498n 1u)
+bclk clk_src 0 v = v(vsup)*v(clk_unit)
+rclk clk_src clk 100
+rmode vsup mode 100
+rcin0 code_in0 0 100
+rcin1 code_in1 0 100
+rcin2 code_in2 0 100
+rcin3 code_in3 0 100
+rcin4 code_in4 0 100
+rcin5 code_in5 0 100
+
+xdut vdd 0 vmid iref en clk mode code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
++ bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 done pranull

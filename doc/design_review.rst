@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases
+through it at the worst corner, with real loads and parasitics, and reported only faults that they could show.
+A second reading of the plan added S1 and S2. The table keeps each finding's failing case, its severity, the
+fix or the reason for none, the test or run that covers it, and its state in this design. No limit of the
+specification was eased. A state of "open" means the covering run has not been made yet; each such item is in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - OA2 at a noise gain near 105 with CF = 2 pF and 10 MHz of GBW settles with tau = 2.4 us at ss_cold;
+       at d = +0.72 % the code-16 trial still reads +3.5 mV after 3 us and the search ends 30 mV off.
+     - blocks residual
+     - CF of 0.24 pF, OA2 decompensated with 74 MHz of GBW (73.5 MHz at ss_cold); five clocks per bit;
+       residual read from 5 us after done.
+     - step bench at tt (doc/records.md); calibrate rows
+     - fixed at tt; the ss_cold step and the d = 0.66 % to 0.78 % calibrations are open
+   * - R2
+     - OA1 as a plain two-stage driving about 3 kOhm of string reaches only 55 to 63 dB.
+     - blocks OA1 gain
+     - folded-cascode first stage with cascoded pair
+     - oa1_open_loop at every corner
+     - fixed
+   * - R3
+     - With 80 dB at vmid and a 6 dB droop at the output extremes, the transfer bows by 0.21 % of full scale.
+     - blocks nonlinearity
+     - OA2 reaches 110 dB at vmid and droops 3.1 dB at vmid +/- 0.56 V at ss_cold; output Vdsat near 0.09 V
+     - oa2_open_loop and linearity at every corner
+     - fixed
+   * - R4
+     - At d = +/-1 % part of the code sweep lies beyond full scale, where OA2 clips, so steps there fail.
+     - blocks code steps
+     - steps are taken only between adjacent codes whose outputs lie within vmid +/- 0.5 V; the sweep prints
+       how many codes fell outside
+     - sweep
+     - fixed
+   * - R5
+     - The noise budget gave OA2 0.7 uV rms, below the kit's flicker floor for a 1,000 um2 pair.
+     - degrades margin
+     - 1,200 um2 pair per side in weak inversion, degenerated mirror; 0.97 uV rms input-referred at tt
+     - oa2_noise (doc/records.md); noise at every corner
+     - fixed; the 80 uV stretch row stays unmet
+   * - R6
+     - A pfet_01v8 needs about 1.2 V of Vsg at ss_cold, so loads of that kind lose the first stage's gain
+       above a common mode of 0.82 V.
+     - blocks gain at ss_cold
+     - pfet_01v8_lvt for diode-connected devices and cascodes that need headroom, in the bias mirror too
+     - gain rows at ss_cold; the input common-mode sweeps are open
+     - fixed; sweeps open
+   * - R7
+     - A code change parks the old slice at once while the new sink gate rises through six gates, which
+       kicks nodes A and B.
+     - degrades margin
+     - nfet_01v8_lvt pass devices in the tree; 2.3 pF on the gn root
+     - step bench at tt: 31 to 32 peaks at 483 mV and is 0.36 mV off at the decision; ss_cold open
+     - fixed at tt; ss_cold open
+   * - R8
+     - The residual budget used the 12.5 mV step; at ss_cold it is 13.9 mV.
+     - degrades margin
+     - budget taken at the ss_cold step
+     - crossing runs outside CI
+     - open
+   * - R9
+     - An ideal 10 uA sink pulls the iref pin below ground during the vdd ramp, and en tracking vdd starts
+       the hold before the bias exists.
+     - degrades margin
+     - the bench sink loses its current below 0.2 V; en rises after vdd is final; first decision on edge 10
+     - calibrate at every corner; row iref_headroom
+     - fixed for the sink and en; at ss_cold one mismatch sample still decides before OA1 has recovered
+       from its start-up (open, see the residual row)
+   * - R10
+     - A dac_bridge at its default 1.0 V makes a kit inverter draw 29 uA at ff_hot.
+     - degrades margin
+     - every bridge's out_high is vdd
+     - calibrate and supply
+     - fixed
+   * - R11
+     - With mode and power-down undefined, a floating gp could leave a PMOS driver on.
+     - degrades margin
+     - mode sampled when en rises; oa1_core parks gp to vdd and gn to vss while en is low
+     - logic bench; supply bench prints the current with en low
+     - fixed
+   * - R12
+     - With L = 0.15 um a parked PMOS driver leaks 87 nA at ff_hot.
+     - cosmetic
+     - driver L of 0.5 um; 0.64 nA per parked slice at ff_hot
+     - sweep at ff_hot at the end codes
+     - open
+   * - R13
+     - OA1's feedback factor is close to 1, not 0.57, and node A also drives OA2.
+     - cosmetic
+     - OA1 stable at unity feedback; the stability bench breaks only the wires into each op-amp's inputs,
+       OA2 at both inputs with a differential injection
+     - stability
+     - fixed
+   * - R14
+     - Sampling the comparator on its own firing edge reads the previous decision.
+     - degrades margin
+     - the comparator decides on the rising edge; the logic samples and applies on the falling edge
+     - logic bench; calibrate
+     - fixed
+   * - R15
+     - Absolute code steps would pass a reversed tap or tree bit order.
+     - blocks the main function
+     - the sweep's steps are signed
+     - planted fault swapped_tree_select must fail code_step_min
+     - fixed
+   * - R16
+     - A supply bench reading the source of vmid's divider counts the divider.
+     - cosmetic
+     - idd_ua is the current of the IP's vdd pin alone
+     - supply
+     - fixed
+   * - R17
+     - A diode-loaded 1,000 um2 pair gives 1.2 to 1.8 uV rms, so the output reaches 132 to 188 uV.
+     - blocks noise
+     - pair short and wide in weak inversion; long fold sources (gm 0.29 of the pair's, not the fifth the plan
+       asks, because pfet_01v8 already runs at 0.22 V of gate bias at ss_cold); degenerated mirror
+     - oa2_noise; noise at every corner
+     - fixed
+   * - R18
+     - A second-stage driver not ratioed to its load gives 1.07 mV of systematic offset.
+     - blocks drift
+     - driver ratioed to its load; -18 uV at tt, moving 7 uV from -20 C to 85 C
+     - oa2_offset without mismatch; drift
+     - fixed
+   * - R19
+     - Loads that fit the headroom push OA2's offset sigma to 0.32 to 0.60 mV.
+     - blocks OA2 offset
+     - 1,200 um2 pair per side, pfet_01v8 fold sources of 2,400 um2
+     - oa2_offset at every corner
+     - fixed, with a thin margin
+   * - R20
+     - At 10 uA per side OA1 needs 30 to 60 pF of Miller capacitance, and res_generic_po has no substrate
+       capacitance.
+     - degrades margin
+     - OA1 pair at 2.5 uA per side with 4.1 pF and 20 kOhm; spice/wire_loads.spice carries each poly body's
+       substrate capacitance
+     - stability with the wire loads
+     - fixed
+   * - R21
+     - 45 calibration runs at 2.3 CPU-minutes fill a 30-minute CI on 8 cores.
+     - degrades margin
+     - KLU and a reltol of 3e-3 in the calibration transient; unity followers after the dac bridges; only
+       the needed nodes are saved; no planted fault sits on a calibrate row
+     - CI wall time in the README; calibration runs of 87 to 107 CPU-s (doc/datasheet.md)
+     - fixed
+   * - R22
+     - White output noise reaches every comparator decision, and transients are silent.
+     - degrades margin
+     - the residual budget carries it and the model must draw it
+     - model_residual
+     - open: the model is not built
+   * - S1
+     - The bench's iref sink worked below vss, so it would hide a mirror input without headroom at ss_cold.
+     - degrades margin
+     - the pin table states 0.2 V as the lowest iref voltage while en is high; the bench sink loses its
+       current below it; the lvt input keeps the pin at 0.73 V at ss_cold
+     - calibrate prints iref_pin_v; project row iref_headroom
+     - fixed
+   * - S2
+     - A drawn core without the output slices lets DRC, LVS and the extracted runs pass on OA1's first stage
+       alone.
+     - degrades margin
+     - the drawn core must hold output_slice with oa1_core, and OA1's extracted benches must run with the
+       extracted slices
+     - drawn core (not built)
+     - open

@@ -1,0 +1,4 @@
+# Tie cell padding
+
+# Keep a site free on each side of every conb_1, because the cell next to it can break npc.2 in the GDS.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

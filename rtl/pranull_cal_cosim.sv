@@ -1,0 +1,21 @@
+// Calibration logic for d_cosim
+`timescale 1ns / 1ps
+
+module pranull_cal_cosim (
+    input  logic [9:0] pins_in,
+    output logic [6:0] pins_out
+);
+
+  // Pack ports into one vector each because vlnggen reorders ports
+  // The first node of a d_cosim port list is the vector's top bit.
+  pranull_cal calibration (
+      .clk    (pins_in[9]),
+      .en     (pins_in[8]),
+      .mode   (pins_in[7]),
+      .comp   (pins_in[6]),
+      .code_in(pins_in[5:0]),
+      .code   (pins_out[6:1]),
+      .done   (pins_out[0])
+  );
+
+endmodule

@@ -1,0 +1,142 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=iref}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=bridge}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=ib_oa1}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=ib_oa2}
+C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=ib_cmp}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {enable inverter, minimum} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -30 0 0 {name=l5 lab=enb}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 470 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 470 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l9 lab=pg}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=en}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=iref}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
+T {input gate: 4 um keeps the drop under 5 mV at 10 uA} 960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 0 0 0 {name=MPT W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -30 0 0 {name=l13 lab=pg}
+C {devices/lab_pin.sym} 1330 0 0 0 {name=l14 lab=enb}
+C {devices/lab_pin.sym} 1370 30 0 0 {name=l15 lab=iref}
+C {devices/lab_pin.sym} 1370 0 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MIN W=10 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=sin}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=pg}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=vdd}
+T {input: lvt 20/1, Vsg 0.8 V at ss_cold leaves iref at 0.8 V} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 200 0 0 {name=MCIN W=10 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 170 0 0 {name=l21 lab=pg}
+C {devices/lab_pin.sym} 430 200 0 0 {name=l22 lab=vc}
+C {devices/lab_pin.sym} 470 230 0 0 {name=l23 lab=sin}
+C {devices/lab_pin.sym} 470 200 0 0 {name=l24 lab=vdd}
+T {input cascode, wide-swing: pin sits one Vsg below vdd} 510 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MBR W=10 L=1 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l25 lab=sbr}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l26 lab=pg}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l28 lab=vdd}
+T {bridge: 20 units for I0 = 100 uA} 960 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 200 0 0 {name=MCBR W=10 L=0.5 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1370 170 0 0 {name=l29 lab=bridge}
+C {devices/lab_pin.sym} 1330 200 0 0 {name=l30 lab=vc}
+C {devices/lab_pin.sym} 1370 230 0 0 {name=l31 lab=sbr}
+C {devices/lab_pin.sym} 1370 200 0 0 {name=l32 lab=vdd}
+T {bridge cascode: 0.6 V headroom at ss_cold} 1410 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MO2 W=10 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=so2}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=pg}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
+T {OA2 bias: 2 units, 10 uA} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 400 0 0 {name=MCO2 W=10 L=0.5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 370 0 0 {name=l37 lab=ib_oa2}
+C {devices/lab_pin.sym} 430 400 0 0 {name=l38 lab=vc}
+C {devices/lab_pin.sym} 470 430 0 0 {name=l39 lab=so2}
+C {devices/lab_pin.sym} 470 400 0 0 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MO1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l41 lab=so1}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l42 lab=pg}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l44 lab=vdd}
+T {OA1 bias: 1 unit, 5 uA} 960 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 400 0 0 {name=MCO1 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1370 370 0 0 {name=l45 lab=ib_oa1}
+C {devices/lab_pin.sym} 1330 400 0 0 {name=l46 lab=vc}
+C {devices/lab_pin.sym} 1370 430 0 0 {name=l47 lab=so1}
+C {devices/lab_pin.sym} 1370 400 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MOC W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=soc}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=pg}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l52 lab=vdd}
+T {comparator bias: 1 unit, 5 uA} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 600 0 0 {name=MCOC W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 570 0 0 {name=l53 lab=ib_cmp}
+C {devices/lab_pin.sym} 430 600 0 0 {name=l54 lab=vc}
+C {devices/lab_pin.sym} 470 630 0 0 {name=l55 lab=soc}
+C {devices/lab_pin.sym} 470 600 0 0 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MCP W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l57 lab=nb}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l58 lab=pg}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l60 lab=vdd}
+T {cascode bias copy, 5 uA} 960 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 600 0 0 {name=MNB W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 570 0 0 {name=l61 lab=nb}
+C {devices/lab_pin.sym} 1330 600 0 0 {name=l62 lab=nb}
+C {devices/lab_pin.sym} 1370 630 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1370 600 0 0 {name=l64 lab=vss}
+T {cascode bias mirror 2/2} 1410 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNS W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l65 lab=vc}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=nb}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 800 0 0 {name=MVC W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 770 0 0 {name=l69 lab=vc}
+C {devices/lab_pin.sym} 430 800 0 0 {name=l70 lab=vc}
+C {devices/lab_pin.sym} 470 830 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 470 800 0 0 {name=l72 lab=vdd}
+T {cascode bias diode 2/2: sets Vsd of the mirror near 0.25 V} 510 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MPD1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l73 lab=pg}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l74 lab=en}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l76 lab=vdd}
+T {power-down: mirror gate to vdd} 960 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 800 0 0 {name=MPD2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 770 0 0 {name=l77 lab=vc}
+C {devices/lab_pin.sym} 1330 800 0 0 {name=l78 lab=en}
+C {devices/lab_pin.sym} 1370 830 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1370 800 0 0 {name=l80 lab=vdd}
+T {power-down: cascode gate to vdd} 1410 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MPD3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l81 lab=nb}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=enb}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 lab=vss}
+T {power-down: bias mirror gate to vss} 60 1040 0 0 0.2 0.2 {}
+T {Bias mirror} -400 -600 0 0 0.3 0.3 {}
+T {pfet_01v8_lvt mirror throughout: pfet_01v8 needs 1.35 V of Vsg at ss_cold} -400 -560 0 0 0.3 0.3 {}
+T {enable inverter, minimum} 510 40 0 0 0.2 0.2 {}
+T {input gate PMOS, same 4 um as its NMOS} 1410 40 0 0 0.2 0.2 {}
+T {cascode, same unit as the input cascode} 510 440 0 0 0.2 0.2 {}
+T {cascode, same unit as the input cascode} 1410 440 0 0 0.2 0.2 {}
+T {cascode, same unit as the input cascode} 510 640 0 0 0.2 0.2 {}
+T {cascode bias sink, copy of the 2/2 mirror} 60 840 0 0 0.2 0.2 {}

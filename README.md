@@ -1,0 +1,119 @@
+# Pranull
+
+Pranull is a resistive-bridge readout front end on SKY130 that zeroes itself at power-up. It is meant for a
+wearable or disposable pressure sensor whose piezoresistive bridge is zeroed at rest before each use. The bridge
+is read in current mode: a cascoded PMOS mirror drives I0 = 100 uA into the bridge top, both 4 kOhm arms end in
+op-amp virtual grounds at mid-rail, OA1 with the string R01/R02 forms a current negative impedance converter
+(INIC) that pulls alpha times the arm-A current out of node B, and the transimpedance stage OA2 with
+RF = 250 kOhm carries only the difference. A six-bit binary search moves alpha in 0.1 % steps, by moving OA1's
+force point along a 64-tap segment, until a clocked comparator sees the output cross mid-rail.
+
+```
+ iref -> bias_mirror --I0--> bridge top                     +------ tia_feedback (RF, CF) --------+
+             | ib_oa1 ib_oa2 ib_cmp  |                      |                                     |
+             |              RA = R(1-d)   RB = R(1+d)       |                                     |
+             |                   |             |            |                                     |
+  vmid ->(+) OA1 (-)<------- node A          node B ------->(-) OA2 (+)<------ node A     OA2 out +--> vout
+             |                   |             |
+        gp, gn lines        ratio_pair and trim_segment:
+             |              node A -- R01 body -- [tap 0 ... tap 63] -- R02 body -- node B
+       steer_tree (63 steer_demux) --> 64 output_slice, slice k drains into tap k
+             ^ sel[5:0], selb[5:0] from kit inverters
+  clk -> comparator (vout against vmid) --> pranull_cal (SystemVerilog in d_cosim) --> code[5:0]
+```
+
+The output follows Vout - Vmid = RF (I0/2) [alpha (1+d) - (1-d)], so the output rises with the code and the
+null lies at alpha = (1-d)/(1+d). One code step moves the output by about 12.5 mV at typical.
+
+## Results
+
+Every figure below is from the transistor-level schematic with the estimated wire loads (no layout is drawn
+yet). Each names the configuration, bench and corner of the run that made it; the runs are those of
+`signoff run signoff/pranull.toml` recorded in doc/datasheet.md, where the other corners are tabulated.
+
+| Figure | Limit | Result | Run (configuration, bench, corner) |
+|---|---|---|---|
+| Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 12.1 mV at tt, 10.6 mV at ff_hot; 61.2 mV at ss_cold (sample 4), unmet | signoff/pranull.toml, calibrate, each corner |
+| Calibration at tt without mismatch, d = -1 %, 0, +1 % | 25 mV, 40 us | 5.5, 8.3 and 11.0 mV (codes 51, 31, 11), done 34.8 us after en | signoff/pranull.toml, calibrate, tt, --samples 0 |
+| Calibration time after en | 40 us | 34.8 us | signoff/pranull.toml, calibrate, every corner |
+| Code step within vmid +/- 0.5 V | 10 to 15 mV | 12.34 to 13.14 mV | signoff/pranull.toml, sweep, tt |
+| Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0005 % FS | signoff/pranull.toml, linearity, ss_cold |
+| Phase margin, OA1 and OA2 | 55 deg | 73.4 and 94.4 deg | signoff/pranull.toml, stability, ff_hot |
+| Output noise, 1 Hz to 1 kHz | 150 uV | 110.6 uV | signoff/pranull.toml, noise, ff_hot |
+| Offset drift, -20 C to 85 C | 30 mV | 1.74 mV | signoff/pranull.toml, drift, tt |
+| Supply current, vdd pin | 700 uA | 302.5 uA | signoff/pranull.toml, supply, tt |
+| OA1 and OA2 open-loop gain | 80 dB | 92.5 and 109.4 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ff_hot and ss_cold |
+| OA1, OA2 and comparator offset sigma | 0.3, 0.3, 3 mV | 0.251, 0.283, 1.10 mV | signoff/pranull.toml, offset benches, ff_hot |
+| Logic bench and flow | no failure, no negative slack | 706 checks, 0 failures; 0.143 ns hold slack | signoff/pranull.toml, logic and flow |
+| Model agreement and model residual | 10 mV, 25 mV | not built | |
+
+The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing. The rows that are not met or not
+built yet are listed in signoff/pending, which CI prints.
+
+## Quick start
+
+Build everything and calibrate once at typical with the sensor 0.5 % out of balance:
+
+```
+make calibrate
+```
+
+It prints the final code (`final_code`), the residual output offset read 5 us after `done`
+(`residual_mv`, with its sign in `residual_signed_mv`) and the time from `en` to `done` (`cal_time_us`).
+
+Run the tests, which is what CI runs:
+
+```
+make test
+```
+
+This builds the leaf-cell netlists, the generated arrays and the d_cosim library, runs `signoff run` on every
+configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. A whole `signoff run signoff/pranull.toml` took
+26 minutes of wall time (89 CPU-minutes) on the 8-core machine, so CI takes about half an hour there.
+
+## What you need
+
+- `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is
+  SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN while signoff/pending lists open items.
+- The sky130A PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with `vlnggen`, Verilator,
+  Icarus Verilog and OpenROAD-flow-scripts in `$FLOW_HOME`.
+- make, python3 and patch. `.ci/run` installs these Debian packages and checks for the rest.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V; vss is the simulation ground |
+| vmid | input | mid-rail from the bench (vdd/2 through its source impedance) |
+| iref | input | 10 uA reference sunk by the bench, which must keep sinking it down to 0.2 V; from the first decision on the pin sits at 0.72 V or more (ss_cold), while during the first microseconds after en it can dip below 0.2 V |
+| en | input | low: bias off, slices parked, logic reset; rising: power-up and calibration |
+| clk | input | 1 MHz; the comparator decides on rising edges |
+| mode | input | sampled when en rises; 1 calibrates, 0 applies code_in |
+| code_in[5:0] | input | code on pins (mode 0) |
+| bridge, arm_a, arm_b | analog | bridge top, node A, node B |
+| vout | output | transimpedance output |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0) |
+
+## Calibration sequence
+
+Code 32 is applied from en. Counting rising clock edges after en, the comparator decides on edges 10, 15, 20,
+25, 30 and 35 (bits 5 to 0). The logic samples the decision on the next falling edge, clears the trial bit when
+the output was above mid-rail, and applies the next trial code on that edge. done rises on the falling edge
+after edge 35, at most 35.5 us after en, and the code then holds while en stays high. Every calibration run
+starts with vdd ramping from zero, and en rises once vdd is final.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: bias_mirror, oa1_core, output_slice, steer_demux, ratio_pair, trim_segment, oa2, tia_feedback, comparator |
+| spice/ | `pranull_analog` and `pranull` (hand-written), the slice array and steering tree (written by scripts/gen_arrays.py), the estimated wire loads |
+| rtl/ | calibration logic `pranull_cal` and its d_cosim wrapper |
+| benches/ | ngspice benches of the specification's rows, and runs outside the rows (benches/records.toml) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| flow/, scripts/ | stock OpenROAD flow for the logic, array and segment generators |
+| tests/ | logic testbench and planted faults |
+| doc/ | datasheet, design review, design notes, recorded runs |
+
+xschem/trim_segment.sch is written by scripts/gen_segment.py, and spice/slice_array.spice and
+spice/steer_tree.spice by scripts/gen_arrays.py; `make` writes them again from their scripts.
