@@ -166,7 +166,8 @@ signoff/pending.
      - The bench's iref sink worked below vss, so it would hide a mirror input without headroom at ss_cold.
      - degrades margin
      - the pin table states 0.2 V as the lowest iref voltage while en is high; the bench sink loses its
-       current below it; the lvt input keeps the pin at 0.73 V at ss_cold
+       current below it; from the first decision on the lvt input keeps the pin at 0.716 V or more
+       (calibrate at ss_cold, d = -1 %, sample 1)
      - calibrate prints iref_pin_v; project row iref_headroom
      - fixed
    * - S2
