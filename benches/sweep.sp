@@ -7,6 +7,9 @@ xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code
 .control
 set num_threads=1
 option klu
+* every code step flips the steering tree, so Newton from the last point rarely converges: give up on it
+* after 10 iterations and go straight to gmin stepping (half the time of the defaults, same figures)
+option itl2=10 noopiter
 let window = 0.5
 let step_min = 1e9
 let step_max = -1e9

@@ -117,6 +117,15 @@ A free-running bench clock, which removes the code change from 0 to 32 during st
 fix belongs in OA1: a first stage whose input range reaches well above vmid at ss_cold, and a start-up that
 brings gp down with the sinks. It is listed in signoff/pending.
 
+**A 40-minute CI.** The first whole CI run on a fresh clone took 40.6 minutes: the code sweep, scheduled
+after the 45 calibration runs, took 14.6 minutes and the planted tree fault runs it again alone. Every point of
+the `.dc` sweep over the code fell back to dynamic gmin stepping, because a code step flips the steering tree
+and the kit inverters rail to rail, and ngspice first spent 50 Newton iterations from the last point and 100
+more from its junction guess before it got there. The sweep now gives up after 10 iterations and skips the
+second try (`option itl2=10 noopiter`): one imbalance takes 191 s instead of 421 s, with the same steps to
+the fourth digit (12.3435 and 13.1419 mV at tt). Fewer iterations (6 or 3) are slower, since the gmin steps
+themselves are held to that count, and the static gmin stepping fails and falls to source stepping.
+
 **Noise bench aborted.** ngspice aborts `.noise` when the named input source has no AC value. The bench gives
 the supply an AC magnitude; the output figure does not use the input.
 
