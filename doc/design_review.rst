@@ -155,7 +155,8 @@ signoff/pending.
      - KLU and a reltol of 3e-3 in the calibration transient; unity followers after the dac bridges; only
        the needed nodes are saved; no planted fault sits on a calibrate row
      - CI wall time in the README; calibration runs of 87 to 107 CPU-s (doc/datasheet.md)
-     - fixed
+     - fixed for the calibration runs; CI as a whole took 34.0 minutes, above the aim, because the code
+       sweep runs once for its rows and once for the planted tree fault
    * - R22
      - White output noise reaches every comparator decision, and transients are silent.
      - degrades margin

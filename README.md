@@ -68,8 +68,10 @@ make test
 ```
 
 This builds the leaf-cell netlists, the generated arrays and the d_cosim library, runs `signoff run` on every
-configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. A whole `signoff run signoff/pranull.toml` took
-26 minutes of wall time (89 CPU-minutes) on the 8-core machine, so CI takes about half an hour there.
+configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. On the 8-core
+machine, `.ci/run` on a fresh clone of commit d3171e4 took 34.0 minutes of wall time (155 CPU-minutes):
+23 minutes for the rows and 11 for the two planted faults. That is above the 30-minute aim. The code sweep
+takes 10.5 minutes and runs twice: after the 45 calibration runs, and again for the planted tree fault.
 
 ## What you need
 
