@@ -24,7 +24,7 @@ signoff/pending.
      - blocks residual
      - CF of 0.24 pF, OA2 decompensated with 74 MHz of GBW (73.5 MHz at ss_cold); five clocks per bit;
        residual read from 5 us after done.
-     - step bench at tt (doc/records.md); calibrate rows
+     - step bench at tt (Recorded runs); calibrate rows
      - fixed at tt; the ss_cold step and the d = 0.66 % to 0.78 % calibrations are open
    * - R2
      - OA1 as a plain two-stage driving about 3 kOhm of string reaches only 55 to 63 dB.
@@ -49,7 +49,7 @@ signoff/pending.
      - The noise budget gave OA2 0.7 uV rms, below the kit's flicker floor for a 1,000 um2 pair.
      - degrades margin
      - 1,200 um2 pair per side in weak inversion, degenerated mirror; 0.97 uV rms input-referred at tt
-     - oa2_noise (doc/records.md); noise at every corner
+     - oa2_noise (Recorded runs); noise at every corner
      - fixed; the 80 uV stretch row stays unmet
    * - R6
      - A pfet_01v8 needs about 1.2 V of Vsg at ss_cold, so loads of that kind lose the first stage's gain
@@ -154,9 +154,9 @@ signoff/pending.
      - degrades margin
      - KLU and a reltol of 3e-3 in the calibration transient; unity followers after the dac bridges; only
        the needed nodes are saved; no planted fault sits on a calibrate row
-     - CI wall time in the README; calibration runs of 87 to 107 CPU-s (doc/datasheet.md)
-     - fixed for the calibration runs; CI as a whole took 34.0 minutes, above the aim, because the code
-       sweep runs once for its rows and once for the planted tree fault
+     - CI wall time in the README; calibration runs of 87 to 107 CPU-s (Pranull datasheet, Calibration runs)
+     - fixed; CI took 27.4 minutes on a fresh clone of b0faa63 (34.0 minutes in an earlier run of the
+       same benches); the code sweep runs once for its rows and once for the planted tree fault
    * - R22
      - White output noise reaches every comparator decision, and transients are silent.
      - degrades margin

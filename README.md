@@ -29,7 +29,8 @@ null lies at alpha = (1-d)/(1+d). One code step moves the output by about 12.5 m
 
 Every figure below is from the transistor-level schematic with the estimated wire loads (no layout is drawn
 yet). Each names the configuration, bench and corner of the run that made it; the runs are those of
-`signoff run signoff/pranull.toml` recorded in doc/datasheet.md, where the other corners are tabulated.
+`signoff run signoff/pranull.toml` recorded in the Pranull datasheet (Specification rows), where the other
+corners are tabulated.
 
 | Figure | Limit | Result | Run (configuration, bench, corner) |
 |---|---|---|---|
@@ -69,9 +70,11 @@ make test
 
 This builds the leaf-cell netlists, the generated arrays and the d_cosim library, runs `signoff run` on every
 configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. On the 8-core
-machine, `.ci/run` on a fresh clone of commit d3171e4 took 34.0 minutes of wall time (155 CPU-minutes):
-23 minutes for the rows and 11 for the two planted faults. That is above the 30-minute aim. The code sweep
-takes 10.5 minutes and runs twice: after the 45 calibration runs, and again for the planted tree fault.
+machine, `.ci/run` on a fresh clone of commit b0faa63 took 27.4 minutes of wall time (122 CPU-minutes of
+user time): 18.2 minutes for the rows and 8.9 for the two planted faults, within the 30-minute aim. An
+earlier run, on a fresh clone of commit d3171e4 with the same benches, took 34.0 minutes (155 CPU-minutes);
+what else the machine was running then was not recorded. The code sweep runs twice: after the 45
+calibration runs, and again for the planted tree fault.
 
 ## What you need
 

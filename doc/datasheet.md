@@ -62,7 +62,8 @@ resistance and capacitance). CI prints the whole table again on every run.
 
 At ss_cold, sample 4 ends four codes low at both ends of the range (61.2 mV at
 d = -1 % and 54.4 mV at +1 %), because OA1 has not recovered from its start-up when the first decisions are
-made; doc/design_notes.md gives the mechanism. Every other run at ss_cold lies within 13.9 mV.
+made; the design notes give the mechanism (Calibration at ss_cold with mismatch sample 4). Every other run
+at ss_cold lies within 13.9 mV.
 
 ## Calibration runs
 
