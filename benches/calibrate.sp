@@ -1,5 +1,7 @@
 Pranull start-up calibration
 .param imbalance=0
+* calibrate (mode 1); the code pins are not read in this mode
+.param pin_mode=1 pin_code=0
 .include benches/top_fixture.spice
 
 * sensor bridge, arm A low by the imbalance

@@ -1,4 +1,6 @@
 Pranull supply current after calibration
+* calibrate (mode 1); the code pins are not read in this mode
+.param pin_mode=1 pin_code=0
 .include benches/top_fixture.spice
 
 * balanced sensor bridge

@@ -2,7 +2,7 @@
 
 * vdd ramps from zero over 5 us and en rises at 7 us once vdd is final. The 1 MHz clock runs from the
 * start with its swing following the supply, so its first rising edge after en comes 0.3 us later.
-* Decks add the sensor arms and the analyses.
+* Decks set pin_mode and pin_code, and add the sensor arms and the analyses.
 .include spice/pranull.spice
 
 * supply ramp, and a zero-volt source that reads the IP's own vdd pin
@@ -22,13 +22,21 @@ ren en_src en 100
 vclk clk_unit 0 pulse(0 1 0.3u 2n 2n 498n 1u)
 bclk clk_src 0 v = v(vsup)*v(clk_unit)
 rclk clk_src clk 100
-rmode vsup mode 100
-rcin0 code_in0 0 100
-rcin1 code_in1 0 100
-rcin2 code_in2 0 100
-rcin3 code_in3 0 100
-rcin4 code_in4 0 100
-rcin5 code_in5 0 100
+* mode and code pins at the levels that the deck sets: .param pin_mode (0 or 1) and pin_code (0 to 63)
+bmode mode_src 0 v = v(vsup)*({pin_mode})
+rmode mode_src mode 100
+bcin0 code_src0 0 v = v(vsup)*({floor(pin_code/1) - 2*floor(pin_code/2)})
+bcin1 code_src1 0 v = v(vsup)*({floor(pin_code/2) - 2*floor(pin_code/4)})
+bcin2 code_src2 0 v = v(vsup)*({floor(pin_code/4) - 2*floor(pin_code/8)})
+bcin3 code_src3 0 v = v(vsup)*({floor(pin_code/8) - 2*floor(pin_code/16)})
+bcin4 code_src4 0 v = v(vsup)*({floor(pin_code/16) - 2*floor(pin_code/32)})
+bcin5 code_src5 0 v = v(vsup)*({floor(pin_code/32) - 2*floor(pin_code/64)})
+rcin0 code_src0 code_in0 100
+rcin1 code_src1 code_in1 100
+rcin2 code_src2 code_in2 100
+rcin3 code_src3 code_in3 100
+rcin4 code_src4 code_in4 100
+rcin5 code_src5 code_in5 100
 
 xdut vdd 0 vmid iref en clk mode code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 done pranull

@@ -13,13 +13,13 @@ C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=gp}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=gn}
 C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=cc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=100 L=11 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=400 L=4 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=pair_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {pair: 1100 um2 in weak inversion, 0.23 mV sigma} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 W=100 L=11 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {pair: 1,600 um2 for 0.25 mV offset sigma, W/L 100 in weak inversion} 40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 W=400 L=4 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=pair_n}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=tail}
@@ -37,120 +37,120 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=vcas}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=pair_n}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {pair cascode: as MC1} 1120 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M3 W=16 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=ib}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=tail_ref}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
-T {tail: 1:1 copy of ib, 5 uA} 1480 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {tail: 1:1 copy of tail_ref, 5 uA, 16/1 lvt leaves 0.1 V across it at vmid - 0.3 V} 1480 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbp1}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 lab=fold_n_mid}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 lab=vdd}
-T {fold: two 30/20 in series, 3.6 uA, gm 0.45 of the pair's} 1840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold: two 60/20 in series, 7.5 uA, 1.5 times the tail, so a steered pair never starves a branch} 1840 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=fold_n_mid}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=vbp1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=fold_n}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
 T {fold: as M4} 40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=M6 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=M6 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l30 lab=vbp1}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l31 lab=fold_p_mid}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l32 lab=vdd}
 T {fold: as M4} 400 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M7 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M7 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 0 {name=l33 lab=fold_p_mid}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=vbp1}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l35 lab=fold_p}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l36 lab=vdd}
 T {fold: as M4} 760 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=M8 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=M8 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l37 lab=fold_n}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 lab=vbp2}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l39 lab=mirror_gate}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l40 lab=vdd}
-T {cascode: 8/2 lvt, room for the folding sources at ss_cold} 1120 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=M9 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode: 32/2 lvt, 5 uA with room for the folding sources at ss_cold} 1120 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=M9 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l41 lab=fold_p}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 lab=vbp2}
 C {devices/lab_pin.sym} 1460 230 0 0 {name=l43 lab=gp}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l44 lab=vdd}
 T {cascode: as M8} 1480 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M10 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M10 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l45 lab=mirror_gate}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l46 lab=vbn2}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l47 lab=mirror_n}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l48 lab=vss}
-T {cascode: 4/1, 1.2 uA} 1840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode: 32/2, 5 uA} 1840 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l49 lab=gp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn2}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=mirror_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
 T {cascode: as M10} 40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l53 lab=mirror_n}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l54 lab=mirror_gate}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l55 lab=mirror_n0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l56 lab=vss}
-T {mirror: four 16/20 in series, doublet near 100 kHz} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror: four 64/20 in series, 5 uA, doublet near 100 kHz} 400 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l57 lab=mirror_n0}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l58 lab=mirror_gate}
 C {devices/lab_pin.sym} 740 430 0 0 {name=l59 lab=mirror_n1}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l60 lab=vss}
 T {mirror: as M12} 760 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M14 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M14 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l61 lab=mirror_n1}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=mirror_gate}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l63 lab=mirror_n2}
 C {devices/lab_pin.sym} 1100 400 0 0 {name=l64 lab=vss}
 T {mirror: as M12} 1120 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=M15 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=M15 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 370 0 0 {name=l65 lab=mirror_n2}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l66 lab=mirror_gate}
 C {devices/lab_pin.sym} 1460 430 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l68 lab=vss}
 T {mirror: as M12} 1480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l69 lab=mirror_p}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l70 lab=mirror_gate}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l71 lab=mirror_p0}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l72 lab=vss}
 T {mirror: as M12} 1840 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l73 lab=mirror_p0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l74 lab=mirror_gate}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l75 lab=mirror_p1}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
 T {mirror: as M12} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M18 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M18 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 570 0 0 {name=l77 lab=mirror_p1}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l78 lab=mirror_gate}
 C {devices/lab_pin.sym} 380 630 0 0 {name=l79 lab=mirror_p2}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l80 lab=vss}
 T {mirror: as M12} 400 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M19 W=16 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M19 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l81 lab=mirror_p2}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l82 lab=mirror_gate}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l84 lab=vss}
 T {mirror: as M12} 760 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 600 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 600 0 0 {name=M20 W=2 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l85 lab=ib}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l86 lab=ib}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l88 lab=vss}
-T {ib diode: 5 uA, 0.71 V at ss_cold, slice sinks copy it 26:1} 1120 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 600 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {ib diode: two 1/1 fingers at 5 uA, slice sinks copy it 28:1 within 5 % sigma} 1120 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 600 0 0 {name=M21 W=2 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 0 {name=l89 lab=vbp1}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l90 lab=ib}
 C {devices/lab_pin.sym} 1460 630 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l92 lab=vss}
-T {fold reference: 5 uA} 1480 645 0 0 0.2 0.2 {}
+T {fold reference: 5 uA, as the ib diode} 1480 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M22 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l94 lab=vbp1}
@@ -198,25 +198,19 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l122 lab=vbp1}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l123 lab=vcas_mid}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l124 lab=vdd}
-T {pair cascode bias source: 1.25 uA} 40 1045 0 0 0.2 0.2 {}
+T {pair cascode bias source: 1.25 uA into the diode on the tail} 40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=MV2 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 970 0 0 {name=l125 lab=vcas_mid}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l126 lab=vbp1}
 C {devices/lab_pin.sym} 380 1030 0 0 {name=l127 lab=vcas}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l128 lab=vdd}
 T {pair cascode bias source: as above} 400 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=MV3 W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1000 0 0 {name=MV3 W=1 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 0 {name=l129 lab=vcas}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l130 lab=vcas}
-C {devices/lab_pin.sym} 740 1030 0 0 {name=l131 lab=vcas_low}
+C {devices/lab_pin.sym} 740 1030 0 0 {name=l131 lab=tail}
 C {devices/lab_pin.sym} 740 1000 0 0 {name=l132 lab=vss}
-T {pair cascode bias diode: 1/40 in two, 1.25 to 1.28 V at every corner} 760 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=MV4 W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 970 0 0 {name=l133 lab=vcas_low}
-C {devices/lab_pin.sym} 1060 1000 0 0 {name=l134 lab=vcas}
-C {devices/lab_pin.sym} 1100 1030 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1100 1000 0 0 {name=l136 lab=vss}
-T {pair cascode bias diode: as above} 1120 1045 0 0 0.2 0.2 {}
+T {pair cascode bias diode: 1/10 lvt on the tail, 0.15 V across the pair at any input level} 760 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l138 lab=vbp1}
@@ -338,3 +332,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l214 lab=gn}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l215 lab=vss}
 T {gn root decoupling: 2.3 pF, 2.06 pF at low cap} 40 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MT1 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l301 lab=vbp1}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l302 lab=tail_mid}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l303 lab=vdd}
+T {tail reference source: as the fold reference, 5 uA} 40 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MT2 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1970 0 0 {name=l304 lab=tail_mid}
+C {devices/lab_pin.sym} 340 2000 0 0 {name=l305 lab=vbp1}
+C {devices/lab_pin.sym} 380 2030 0 0 {name=l306 lab=tail_ref}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l307 lab=vdd}
+T {tail reference source: as above} 400 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2000 0 0 {name=MT3 W=16 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 1970 0 0 {name=l308 lab=tail_ref}
+C {devices/lab_pin.sym} 700 2000 0 0 {name=l309 lab=tail_ref}
+C {devices/lab_pin.sym} 740 2030 0 0 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 740 2000 0 0 {name=l311 lab=vss}
+T {tail reference diode: 16/1 lvt, low Vgs so the tail needs little headroom} 760 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2000 0 0 {name=MT4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1970 0 0 {name=l312 lab=tail_ref}
+C {devices/lab_pin.sym} 1060 2000 0 0 {name=l313 lab=en_b}
+C {devices/lab_pin.sym} 1100 2030 0 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=l315 lab=vss}
+T {tail off: holds tail_ref low while en is low} 1120 2045 0 0 0.2 0.2 {}
