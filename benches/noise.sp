@@ -1,5 +1,7 @@
 Pranull output noise from 1 Hz to 1 kHz
 * Code 32 holds the d = 0 null. The sensor arms are plain resistors, so they add their thermal noise.
+* The kit's res_high_po bodies are noisy r models, so .noise already counts RF, OA2's degeneration
+* resistors and OA1's zero resistor. The isnoisy=0 that the design review (R32) read is in commented-out lines.
 .param code=32 imbalance=0
 .include benches/analog_fixture.spice
 

@@ -91,49 +91,49 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn2}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=mirror_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
 T {cascode: as M10} 40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l53 lab=mirror_n}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l54 lab=mirror_gate}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l55 lab=mirror_n0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l56 lab=vss}
-T {mirror: four 64/20 in series, 5 uA, doublet near 100 kHz} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror: four 32/20 in series, 5 uA, gate charge small enough to settle at start-up} 400 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l57 lab=mirror_n0}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l58 lab=mirror_gate}
 C {devices/lab_pin.sym} 740 430 0 0 {name=l59 lab=mirror_n1}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l60 lab=vss}
 T {mirror: as M12} 760 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M14 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M14 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l61 lab=mirror_n1}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=mirror_gate}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l63 lab=mirror_n2}
 C {devices/lab_pin.sym} 1100 400 0 0 {name=l64 lab=vss}
 T {mirror: as M12} 1120 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=M15 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=M15 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 370 0 0 {name=l65 lab=mirror_n2}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l66 lab=mirror_gate}
 C {devices/lab_pin.sym} 1460 430 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l68 lab=vss}
 T {mirror: as M12} 1480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l69 lab=mirror_p}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l70 lab=mirror_gate}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l71 lab=mirror_p0}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l72 lab=vss}
 T {mirror: as M12} 1840 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l73 lab=mirror_p0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l74 lab=mirror_gate}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l75 lab=mirror_p1}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
 T {mirror: as M12} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M18 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M18 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 570 0 0 {name=l77 lab=mirror_p1}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l78 lab=mirror_gate}
 C {devices/lab_pin.sym} 380 630 0 0 {name=l79 lab=mirror_p2}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l80 lab=vss}
 T {mirror: as M12} 400 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M19 W=64 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M19 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l81 lab=mirror_p2}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l82 lab=mirror_gate}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l83 lab=vss}
@@ -211,12 +211,12 @@ C {devices/lab_pin.sym} 700 1000 0 0 {name=l130 lab=vcas}
 C {devices/lab_pin.sym} 740 1030 0 0 {name=l131 lab=tail}
 C {devices/lab_pin.sym} 740 1000 0 0 {name=l132 lab=vss}
 T {pair cascode bias diode: 1/10 lvt on the tail, 0.15 V across the pair at any input level} 760 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=30 L=20 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l138 lab=vbp1}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l139 lab=start_sense}
 C {devices/lab_pin.sym} 1460 1000 0 0 {name=l140 lab=vdd}
-T {start-up sense: 30/20, twice a folding source, beats the sink near vbp1} 1480 1045 0 0 0.2 0.2 {}
+T {start-up sense: 10/20, releases at half the final fold current} 1480 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=M30 W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 0 {name=l141 lab=start_sense}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l142 lab=ib}
@@ -253,12 +253,12 @@ C {devices/lab_pin.sym} 1420 1200 0 0 {name=l162 lab=en}
 C {devices/lab_pin.sym} 1460 1230 0 0 {name=l163 lab=start_sense}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l164 lab=vdd}
 T {start-up sense: held high while en is low} 1480 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M36 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M36 W=1 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l165 lab=mirror_start}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l166 lab=mirror_gate}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l168 lab=vss}
-T {mirror sense: trips 0.2 V below the mirror gate} 1840 1245 0 0 0.2 0.2 {}
+T {mirror sense: 1/10 trips 80 to 130 mV below the mirror gate at every corner} 1840 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l169 lab=mirror_start}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l170 lab=en_b}
@@ -271,12 +271,12 @@ C {devices/lab_pin.sym} 340 1400 0 0 {name=l174 lab=vbp1}
 C {devices/lab_pin.sym} 380 1430 0 0 {name=l175 lab=mirror_start}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l176 lab=vdd}
 T {mirror sense: 0.5 uA load} 400 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M39 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M39 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1370 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l178 lab=mirror_start}
 C {devices/lab_pin.sym} 740 1430 0 0 {name=l179 lab=mirror_gate}
 C {devices/lab_pin.sym} 740 1400 0 0 {name=l180 lab=vss}
-T {mirror pre-charge: follower lifts the mirror gate to 0.5 V} 760 1445 0 0 0.2 0.2 {}
+T {mirror pre-charge: 4/0.5 follower, 30 pF of mirror gates in under 1 us} 760 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1400 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1370 0 0 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l182 lab=en}
@@ -356,3 +356,45 @@ C {devices/lab_pin.sym} 1060 2000 0 0 {name=l313 lab=en_b}
 C {devices/lab_pin.sym} 1100 2030 0 0 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 1100 2000 0 0 {name=l315 lab=vss}
 T {tail off: holds tail_ref low while en is low} 1120 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2000 0 0 {name=MS1 W=15 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1970 0 0 {name=l400 lab=vdd}
+C {devices/lab_pin.sym} 1420 2000 0 0 {name=l401 lab=gp}
+C {devices/lab_pin.sym} 1460 2030 0 0 {name=l402 lab=gp_sense}
+C {devices/lab_pin.sym} 1460 2000 0 0 {name=l403 lab=vdd}
+T {gp sense: a quarter of a slice driver} 1480 2045 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2000 0 0 {name=MS2 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=l404 lab=gp_sense}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l405 lab=gn}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=l406 lab=vss}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=l407 lab=vss}
+T {gp sense reference: one sink finger, trips with 10 uA in the driver} 1840 2045 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MS3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l408 lab=vdd}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l409 lab=en}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l410 lab=gp_sense}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l411 lab=vdd}
+T {gp sense: held high while en is low} 40 2245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2200 0 0 {name=MS4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2170 0 0 {name=l412 lab=vdd}
+C {devices/lab_pin.sym} 340 2200 0 0 {name=l413 lab=gp_sense}
+C {devices/lab_pin.sym} 380 2230 0 0 {name=l414 lab=pd_on}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l415 lab=vdd}
+T {gp pull-down inverter: minimum size} 400 2245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=MS5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2170 0 0 {name=l416 lab=pd_on}
+C {devices/lab_pin.sym} 700 2200 0 0 {name=l417 lab=gp_sense}
+C {devices/lab_pin.sym} 740 2230 0 0 {name=l418 lab=vss}
+C {devices/lab_pin.sym} 740 2200 0 0 {name=l419 lab=vss}
+T {gp pull-down inverter: minimum size} 760 2245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2170 0 0 {name=l420 lab=gp}
+C {devices/lab_pin.sym} 1060 2200 0 0 {name=l421 lab=pd_on}
+C {devices/lab_pin.sym} 1100 2230 0 0 {name=l422 lab=pd_mid}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=l423 lab=vss}
+T {gp pull-down switch} 1120 2245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2200 0 0 {name=MPD2 W=8 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2170 0 0 {name=l424 lab=pd_mid}
+C {devices/lab_pin.sym} 1420 2200 0 0 {name=l425 lab=gn}
+C {devices/lab_pin.sym} 1460 2230 0 0 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 1460 2200 0 0 {name=l427 lab=vss}
+T {gp pull-down limit: eight sink fingers, 20 uA} 1480 2245 0 0 0 0.2 0.2 {}
