@@ -8,11 +8,17 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
+PYTHON_EXE ?= python3
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists arrays test signoff calibrate step oa2-noise plots clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-all: netlists arrays cosim
+.PHONY: all netlists arrays layout layout-plots test signoff calibrate step oa2-noise plots clean
+
+all: netlists arrays cosim layout
 
 netlists: $(NETLISTS)
 
@@ -27,6 +33,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -n -s -q -x -o $(BUILD)/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# Draw each layout from its Magic script, run from the build folder so that Magic's cell files stay there.
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@! grep -n -i 'error' $(BUILD)/layout/$*.log || { echo "Magic reported errors for $<"; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# Plot each layout for the datasheet.
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 # Type out the regular netlists and the segment schematic from their scripts.
 arrays:

@@ -10,6 +10,8 @@ rmid vmid_src vmid 1k
 
 * reference sink that loses its current below 0.2 V
 bsink iref 0 i = 10u*tanh(max(v(iref), 0)/0.07)
+* start the pin one lvt Vsg below vdd, since the sink has no current at 0 V
+.nodeset v(iref)={vdd - 0.9}
 
 * sensor bridge, arm A low by the imbalance
 ra bridge arm_a {4k*(1 - imbalance)}

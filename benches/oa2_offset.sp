@@ -17,7 +17,7 @@ r02 nodeb nodea 6k
 
 * OA2 with its feedback and the comparator input
 xdut vdd 0 en ib nodea nodeb vout oa2
-xfeedback nodeb vout tia_feedback
+xfeedback nodeb vout 0 tia_feedback
 icmp vdd cmp_ib 5u
 vclk clk 0 0
 xcmp vdd 0 en cmp_ib clk vout vmid cmp_out comparator

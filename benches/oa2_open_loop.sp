@@ -12,7 +12,7 @@ rmid vmid_src vmid 1k
 
 * OA2 with node A at vmid and node B servoed
 xdut vdd 0 en ib vmid nodeb vout oa2
-xfeedback nodeb vout tia_feedback
+xfeedback nodeb vout 0 tia_feedback
 eservo servo 0 vol = 'v(vout) - shift'
 lservo servo nodeb 1e9
 cinject inject nodeb 1

@@ -6,6 +6,17 @@ Pranull loop stability, each loop broken at its op-amp input
 .param code=32 imbalance=0
 .include benches/analog_fixture.spice
 
+* leaf cells, for the configurations that supply only their drawn ones
+.include build/xschem/bias_mirror.spice
+.include build/xschem/oa1_core.spice
+.include build/xschem/output_slice.spice
+.include build/xschem/steer_demux.spice
+.include build/xschem/ratio_pair.spice
+.include build/xschem/trim_segment.spice
+.include build/xschem/oa2.spice
+.include build/xschem/tia_feedback.spice
+.include build/xschem/comparator.spice
+
 xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
 + sense_a plus_b minus_b pranull_loops
 
@@ -24,7 +35,11 @@ vinject_minus inject_minus 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-option klu
+* Solve the operating point once with the breaks shorted, with Sparse rather than KLU. With KLU, gmin and
+* source stepping failed at ss_cold, and the transient that ngspice then falls back to ends with every bias
+* off once the 1 GH breaks are in place.
+option itl1=1000
+op
 
 * OA1 in the INIC loop, OA2 closed
 alter lbreak_a inductance = 1e9

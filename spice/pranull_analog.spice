@@ -1,9 +1,10 @@
 * Pranull analog level
 
-* generated arrays and estimated wire loads
+* generated arrays, estimated wire loads and poly body loads
 .include steer_tree.spice
 .include slice_array.spice
 .include wire_loads.spice
+.include poly_loads.spice
 
 * Every analog block with the loop inputs brought out, so the stability bench can break them
 .subckt pranull_loops vdd vss vmid iref en clk bridge arm_a arm_b vout
@@ -62,13 +63,16 @@ xratio arm_a arm_b t0 t63 ratio_pair
 
 * transimpedance stage
 xoa2 vdd vss en ib_oa2 oa2_plus oa2_minus vout oa2
-xfeedback arm_b vout tia_feedback
+xfeedback arm_b vout vss tia_feedback
 
 * comparator against mid-rail
 xcomp vdd vss en ib_cmp clk vout vmid comp comparator
 
-* estimated wiring and substrate loads, dropped block by block once drawn
-xloads vss arm_a arm_b t0 t63 vout gp gn vmid wire_loads
+* poly bodies over the substrate
+xpoly vss arm_a arm_b t0 t63 poly_loads
+
+* estimated wiring, dropped block by block once drawn
+xloads vss arm_a arm_b vout gp gn vmid wire_loads
 .ends pranull_loops
 
 .subckt pranull_analog vdd vss vmid iref en clk bridge arm_a arm_b vout

@@ -41,6 +41,27 @@ ss_cold and was widened to 30/20.
 **Start-up nodes floating with en low.** The two start-up nodes floated with en low and drew 15 uA. Both are
 now held while en is low.
 
+**Phase margin at ff_hot with a stronger mirror.** Candidate d of the start-up redesign (mirror 2 x 32/20 per
+side, pair 280/4) met start-up at ss_cold (0.28 to 0.68 mV of settle error, d = +1 %, 5 samples) but its INIC
+loop had 50.1 degrees at ff_hot (58.0 at tt, 63.9 at ss_cold): four times the mirror current moved the
+pole-zero doublet of the folding node up towards the crossover. A 4 x 64 mirror with 64/4 cascodes gave
+70.9 degrees, with 32/2 cascodes 73.3; design H kept that mirror and a 400/4 pair, with 72.6 degrees at ff_hot
+(run: `signoff sim signoff/pranull.toml stability --corner ff_hot` on each variant).
+
+**Latched slice sink.** Sample 19 of the offset bench at ff_hot latched, with node A 310 mV above vmid. The
+slice sinks mirrored a 1/0.5 diode into 26 fingers, a ratio of 20.3 to 32.6 over mismatch, and the largest
+took more than the fold could supply. The diode is now two 1/1 fingers against 56 sink fingers (ratio 25.4 to
+32.1 over the 30 samples). A sink of 36 fingers at L = 0.5 um broke the operating point at ss_cold.
+
+**Start-up after the mirror was enlarged.** Design H carried about 80 pF of mirror gate, and its pre-charge
+tripped at 0.66 V against a final 0.86 V at ss_cold: settle error 341 to 1119 mV (d = +1 %, 5 samples). A
+stronger pre-charge follower (design I) brought it to 58 to 534 mV, and moving the trip point up (design J)
+to 1.5 to 3.6 mV, since gp stayed high until the mirror came on. Design K adds a pull-down on gp at en,
+lengthens the mirror and its start-up sense to L = 20 um (the 1/10 sense trips at 0.757, 0.794 and 0.718 V
+against mirror gates of 0.861, 0.874 and 0.851 V at tt, ss and ff) and gives 0.057 to 0.234 mV at ss_cold
+(`signoff sim signoff/pranull.toml startup --corner ss_cold --at imbalance=0.01`). Its loop keeps 67.5, 69.8
+and 70.2 degrees at ff_hot, tt and ss_cold, and its open-loop gain 84.7, 85.8 and 83.4 dB.
+
 ## OA2 and its feedback
 
 **No model bin for a 1,200 um wide pair device.** nfet_01v8_lvt has no bin at W = 1,200 um in one device. Each
