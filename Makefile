@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists arrays layout layout-plots test signoff calibrate step oa2-noise plots clean
+.PHONY: all netlists arrays layout layout-plots test signoff calibrate step oa2-noise records plots clean
 
 all: netlists arrays cosim layout
 
@@ -83,6 +83,24 @@ plots: all
 
 oa2-noise: all
 	for corner in tt ss_cold ff_hot; do signoff sim benches/records.toml oa2_noise --corner $$corner; done
+
+# Runs for doc/records.md, outside CI. Each command keeps to three cores, and they run one after another.
+RECORDS := build/signoff/records
+CROSSINGS := ss_cold_low_passives,ff_low_supply,ff_hot_high_passives
+CAL_IMBALANCES := 0.0066,0.0068,0.007,0.0072,0.0074,0.0076,0.0078
+
+records: all
+	signoff sim benches/records.toml mirror --corner tt,ss_cold,ff_hot,$(CROSSINGS) -j 3 --out $(RECORDS)/mirror
+	signoff sim benches/records.toml oa1_open_loop oa2_open_loop --corner $(CROSSINGS) -j 3 --out $(RECORDS)/open_loop
+	signoff sim benches/records.toml oa1_offset oa2_offset comparator_offset --corner $(CROSSINGS) --samples 30 -j 3 \
+	  --out $(RECORDS)/offsets
+	signoff sim benches/records.toml oa1_common_mode oa2_common_mode --corner tt,ss_cold -j 2 --out $(RECORDS)/common_mode
+	signoff sim benches/records.toml node_range --corner ss_cold --at imbalance=-0.01,0.0,0.007,0.01 -j 2 --out $(RECORDS)/node_range
+	signoff sim benches/records.toml oa1_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
+	signoff sim benches/records.toml step --corner ss_cold --out $(RECORDS)/step_ss_cold
+	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
+	  --out $(RECORDS)/calibrate_ss_cold
+	signoff sim benches/records.toml end_codes --corner tt,ff_hot --at imbalance=-0.01,0.0,0.01 -j 3 --out $(RECORDS)/end_codes
 
 clean:
 	rm -rf $(BUILD)
