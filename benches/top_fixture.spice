@@ -23,14 +23,16 @@ vclk clk_unit 0 pulse(0 1 0.3u 2n 2n 498n 1u)
 bclk clk_src 0 v = v(vsup)*v(clk_unit)
 rclk clk_src clk 100
 * mode and code pins at the levels that the deck sets: .param pin_mode (0 or 1) and pin_code (0 to 63)
-bmode mode_src 0 v = v(vsup)*({pin_mode})
+* Linear sources scale the ramping supply. Behavioural sources with the same expressions made every run
+* more than 30 times slower at ff_hot, through the power-up.
+emode mode_src 0 vsup 0 {pin_mode}
 rmode mode_src mode 100
-bcin0 code_src0 0 v = v(vsup)*({floor(pin_code/1) - 2*floor(pin_code/2)})
-bcin1 code_src1 0 v = v(vsup)*({floor(pin_code/2) - 2*floor(pin_code/4)})
-bcin2 code_src2 0 v = v(vsup)*({floor(pin_code/4) - 2*floor(pin_code/8)})
-bcin3 code_src3 0 v = v(vsup)*({floor(pin_code/8) - 2*floor(pin_code/16)})
-bcin4 code_src4 0 v = v(vsup)*({floor(pin_code/16) - 2*floor(pin_code/32)})
-bcin5 code_src5 0 v = v(vsup)*({floor(pin_code/32) - 2*floor(pin_code/64)})
+ecin0 code_src0 0 vsup 0 {floor(pin_code/1) - 2*floor(pin_code/2)}
+ecin1 code_src1 0 vsup 0 {floor(pin_code/2) - 2*floor(pin_code/4)}
+ecin2 code_src2 0 vsup 0 {floor(pin_code/4) - 2*floor(pin_code/8)}
+ecin3 code_src3 0 vsup 0 {floor(pin_code/8) - 2*floor(pin_code/16)}
+ecin4 code_src4 0 vsup 0 {floor(pin_code/16) - 2*floor(pin_code/32)}
+ecin5 code_src5 0 vsup 0 {floor(pin_code/32) - 2*floor(pin_code/64)}
 rcin0 code_src0 code_in0 100
 rcin1 code_src1 code_in1 100
 rcin2 code_src2 code_in2 100

@@ -2,6 +2,9 @@
 
 These runs lie outside the specification's rows. Each is a make target on benches/records.toml, run on the
 transistor-level schematic with the estimated wire loads, and its figures are copied here from the run's log.
+The runs from the crossings on were made on commit 757853a's benches with the schematics of commit 525235f
+(OA1 design K, before any layout key), by the commands of `make records`, each with its own `--out` folder
+under build/signoff/records.
 
 ## Code step at typical
 
@@ -34,3 +37,98 @@ noiseless network resistors, integrated from 1 Hz to 1 kHz and referred to the i
 
 Times 105, the tt figure is 102 uV at the output, against the 150 uV row. The kit's resistor models carry no
 flicker noise.
+
+## Crossings of the specification's ranges
+
+Each block's shortest bench ran once at three corners of benches/records.toml that cross the ranges:
+ss_cold_low_passives (ss, 1.62 V, -20 C, low resistance and capacitance), ff_low_supply (ff, 1.62 V, 85 C,
+typical passives) and ff_hot_high_passives (ff, 1.98 V, 85 C, high resistance and capacitance). Offsets are
+the sigma of 30 fixed-seed samples. Every figure meets its row's limit.
+
+| Bench | ss_cold_low_passives | ff_low_supply | ff_hot_high_passives | Limit |
+|---|---|---|---|---|
+| OA1 open-loop gain, worst tap (dB) | 81.38 | 82.43 | 86.58 | at least 80 |
+| OA2 open-loop gain, worst output level (dB) | 109.32 | 106.33 | 106.63 | at least 80 |
+| OA1 offset sigma (mV) | 0.285 | 0.276 | 0.265 | at most 0.3 |
+| OA2 offset sigma (mV) | 0.279 | 0.281 | 0.276 | at most 0.3 |
+| Comparator offset sigma (mV) | 1.09 | 1.03 | 1.07 | at most 3 |
+| Bridge current I0 (uA) | 99.79 | 101.43 | 101.81 | |
+| iref pin (V) | 0.733 | 1.192 | 1.558 | at least 0.2 |
+| Headroom above the bridge top (V) | 0.610 | 0.607 | 0.786 | |
+
+OA1's gain at ss_cold_low_passives has 1.4 dB of margin, the thinnest of the set. The mirror bench
+(benches/mirror.sp) gives the same I0 at ss_cold and ff_hot as at the two crossings with those devices,
+since it holds no kit passive: 99.79 uA and 101.81 uA, and 100.17 uA at tt.
+
+## Input common-mode range at ss_cold
+
+benches/oa1_common_mode.sp and benches/oa2_common_mode.sp break each loop as the open-loop benches do and
+move both inputs together from vmid. Open-loop gain in dB:
+
+| Inputs at | -400 mV | -350 mV | -300 mV | -250 mV | -200 mV | -100 mV | vmid | +100 mV | +200 mV | +300 mV | +400 mV | +450 mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OA1, tt | | 81.9 | 82.9 | 83.6 | 84.2 | 85.2 | 86.1 | 87.0 | 87.9 | 89.2 | 90.6 | 91.3 |
+| OA1, ss_cold | | 72.6 | 78.5 | 80.5 | 81.4 | 82.7 | 83.6 | 84.3 | 85.3 | 86.5 | 88.0 | 88.6 |
+| OA2, tt | 105.6 | 107.9 | 109.0 | 109.6 | 110.0 | 110.6 | 111.0 | 111.1 | 111.2 | 111.1 | 111.0 | |
+| OA2, ss_cold | -68.8 | 89.9 | 101.4 | 107.3 | 109.4 | 110.7 | 111.2 | 111.3 | 111.3 | 111.2 | 111.0 | |
+
+OA1 keeps 80 dB from vmid - 0.25 V to vmid + 0.45 V at ss_cold and loses 5 dB at vmid - 0.3 V.
+OA2's pair stops at vmid - 0.4 V at ss_cold. In calibration node A stays
+well inside both ranges (see Node range below).
+
+## OA1 recovery
+
+benches/oa1_recovery.sp holds OA1 in its INIC loop as the offset bench does, forces node A to vmid + 0.2 V
+and to vmid - 0.4 V from 1 us to 11 us through a bench switch, and times node A's return to within 1 mV of its
+value before the push.
+
+| Corner | Peak after +0.2 V | Back within 1 mV | Peak after -0.4 V | Back within 1 mV |
+|---|---|---|---|---|
+| tt | +213.6 mV | 2.24 us | -414.0 mV | 5.85 us |
+| ss_cold | +212.8 mV | 2.30 us | -414.1 mV | 6.35 us |
+| ff_hot | +207.5 mV | 2.33 us | -413.9 mV | 5.96 us |
+
+## Code step at ss_cold
+
+The step bench of the first section, at ss_cold (`signoff sim benches/records.toml step --corner ss_cold`):
+
+| Code change | Tau (us) | Peak excursion (mV) | Error at the decision (mV) |
+|---|---|---|---|
+| 32 to 16 | 0.060 | 332.6 | -0.166 |
+| 48 to 40 | 0.044 | 315.6 | -0.176 |
+| 31 to 32 | 0.299 | 523.7 | -0.450 |
+| 0 to 1 | 0.216 | 195.8 | -0.135 |
+
+Every trial settles within 0.45 mV of its final value by the decision, against a 13.9 mV step at ss_cold.
+
+## Calibrations near code boundaries at ss_cold
+
+`signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0` at d from 0.66 % to 0.78 %, where
+the null crosses codes 18, 17 and 16. Without mismatch, every run ends on the code whose output lies just
+below mid-rail.
+
+| d | Final code | Residual (mV) |
+|---|---|---|
+| 0.66 % | 18 | -8.36 |
+| 0.68 % | 18 | -2.85 |
+| 0.70 % | 17 | -11.19 |
+| 0.72 % | 17 | -5.68 |
+| 0.74 % | 17 | -0.17 |
+| 0.76 % | 16 | -8.69 |
+| 0.78 % | 16 | -3.18 |
+
+## End codes at ff_hot
+
+benches/end_codes.sp reads the output at codes 0, 1, 62 and 63, where every slice but one is parked and their
+leakage shows most.
+
+| Corner | d | Output at code 0 (mV) | Output at code 63 (mV) | Step 0 to 1 (mV) | Step 62 to 63 (mV) |
+|---|---|---|---|---|---|
+| tt | -1 % | -644.7 | 149.7 | 12.22 | 13.01 |
+| tt | 0 | -396.8 | 405.7 | 12.34 | 13.14 |
+| tt | +1 % | -148.9 | 661.6 | 12.47 | 13.27 |
+| ff_hot | -1 % | -581.0 | 134.7 | 11.01 | 11.72 |
+| ff_hot | 0 | -357.3 | 365.6 | 11.12 | 11.84 |
+| ff_hot | +1 % | -133.6 | 596.5 | 11.23 | 11.96 |
+
+The end steps stay within the 10 to 15 mV of the code-step rows at both corners.
