@@ -18,7 +18,7 @@ LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlists arrays layout layout-plots test signoff calibrate step oa2-noise records plots clean
 
-all: netlists arrays cosim layout
+all: netlists arrays cosim layout $(BUILD)/extracted/output_slice_merged.spice
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@! grep -n -i 'error' $(BUILD)/layout/$*.log || { echo "Magic reported errors for $<"; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# Merge the slice's extracted fingers for the whole-chain runs.
+$(BUILD)/extracted/output_slice_merged.spice: $(BUILD)/layout/output_slice.gds $(BUILD)/xschem/output_slice.spice \
+  scripts/merge_fingers.py
+	signoff extract signoff/oa1.toml output_slice
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/output_slice.spice > $@
 
 # Plot each layout for the datasheet.
 layout-plots: layout

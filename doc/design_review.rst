@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases
 through it at the worst corner, with real loads and parasitics, and reported only faults that they could show.
-A second reading of the plan added S1 and S2. The table keeps each finding's failing case, its severity, the
-fix or the reason for none, the test or run that covers it, and its state in this design. No limit of the
-specification was eased. A state of "open" means the covering run has not been made yet; each such item is in
-signoff/pending.
+A second reading of the plan added S1 and S2, and a review of the first landed design added R23 to R32. The
+table keeps each finding's failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its state in this design. No limit of the specification was eased. A state of "open" means the
+covering run has not been made yet; each such item is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,5 +177,85 @@ signoff/pending.
      - degrades margin
      - the drawn core must hold output_slice with oa1_core, and OA1's extracted benches must run with the
        extracted slices
-     - drawn core (not built)
-     - open
+     - signoff/oa1.toml, which lists oa1_core and output_slice with their layouts
+     - fixed; OA1 keeps 64.7 to 66.7 degrees with both cells extracted
+   * - R23
+     - Start-up ended on a slow tail when the output started above mid-rail: at ss_cold, sample 4, the search
+       ended four codes low (-54.4 mV at d = +1 %, -61.2 mV at d = -1 %), because node A overshot above the
+       range of OA1's cascoded pair and recovered at about 13 mV/us.
+     - blocks residual_offset
+     - OA1 redesigned (design K in the Pranull design notes, OA1): cascode gates on the tail, folding current
+       1.5 times the tail, a 4 x 32/20 mirror per side with a pre-charge follower whose sense trips about
+       0.1 V below the final mirror gate, and a pull-down on gp from en until the slices conduct
+     - startup row at every corner; residual_offset; common-mode sweeps and recovery (Recorded runs)
+     - fixed: the worst residual at ss_cold is 14.5 mV over 5 samples at d = -1 %, 0 and +1 % (calibrate at ss_cold on the schematic, design K); the other corners are in the datasheet
+   * - R24
+     - Both op-amps carry start-up pull-downs on their fold bias, yet no row showed start-up.
+     - degrades margin
+     - project row startup on benches/startup.sp: mode 0, code 32, the calibrate fixture's vdd ramp and en,
+       d = -1 %, 0 and +1 %, 5 samples
+     - startup
+     - fixed: 0.03 to 0.23 mV at ss_cold over 15 runs (startup at ss_cold on the schematic); every corner runs in CI
+   * - R25
+     - Once a block is drawn, its extracted capacitance and its entry in the estimated wire loads would both be
+       simulated.
+     - degrades margin
+     - spice/wire_loads.spice now holds only the long nets between blocks, which no layout draws; the poly
+       bodies' substrate capacitance moved to spice/poly_loads.spice
+     - the README says which figures come from extracted netlists
+     - fixed
+   * - R26
+     - `pranull` joins each dac_bridge to its kit buffer through an ideal unity follower that the README did not
+       mention.
+     - cosmetic
+     - the README describes it as part of the simulation interface
+     - README
+     - fixed
+   * - R27
+     - A start-up check against vout 20 us after en read only 66 % of a 10 us tail, and ran only at d = +/-1 %.
+     - degrades margin
+     - the startup row compares vout and node A at edge 10 with their values 40 us after en, at d = -1 %, 0
+       and +1 %, at most 1 mV; the budget line and the model term wait for the model
+     - startup
+     - fixed in the row; the model term is open with the model
+   * - R28
+     - OA1's folding sources carried 0.75 of the tail current, so a fully steered pair cut one branch off and
+       the mirror gate recovered from 1.25 uA; gp's pull-down was capped at 3.75 uA.
+     - blocks residual_offset
+     - folding sources at 1.5 times the tail; gp pulled down from en by its own device until the slices
+       conduct
+     - oa1_recovery at ss_cold (Recorded runs); startup
+     - fixed; node A recovers to 1 mV in 2.3 us after +0.2 V and 6.4 us after -0.4 V at ss_cold (Pranull recorded runs, OA1 recovery)
+   * - R29
+     - The model's offset sigmas would all be zero in a row without samples, and it had no start-up or kickback
+       term.
+     - degrades margin
+     - the model's spreads from mismatch runs under its own fixed seeds; start-up and kickback terms from short
+       transients
+     - model_residual, model_agreement
+     - open: the model is not built
+   * - R30
+     - Magic extracts no capacitance from resistor layers and res_generic_po has no substrate capacitance, and
+       RF's res_high_po bodies were tied to their own ends.
+     - degrades margin
+     - spice/poly_loads.spice keeps the R01, R02 and segment body capacitance; the RF bodies are tied to vss,
+       where the kit's res_high_po model puts its own poly-to-substrate capacitance (half of each body's at
+       each end)
+     - stability on the extracted core; LVS
+     - fixed; OA1 keeps 67.1 to 69.8 degrees with the drawn R01 and R02 (signoff/ratio_pair.toml)
+   * - R31
+     - A configuration of kind analog fails a row whose bench holds a listed cell with no layout.
+     - blocks the analog rows
+     - each analog configuration lists only its drawn cells, and benches/stability.sp includes the other leaf
+       netlists itself
+     - signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml
+     - fixed; each configuration passes DRC, LVS and its row on the extracted netlist
+   * - R32
+     - The kit's res_high_po model was read as setting isnoisy=0, which would leave RF, OA2's degeneration
+       resistors and OA1's zero resistor out of the noise figure.
+     - degrades margin
+     - none needed: the models that the benches load (the kit's combined continuous models) give res_high_po
+       a plain r body with thermal noise, and isnoisy=0 appears there only in commented-out lines. It is set
+       in the separate libs.ref model file, which no bench reads
+     - noise at every corner
+     - closed: the noise row already includes them

@@ -22,6 +22,11 @@ force point along a 64-tap segment, until a clocked comparator sees the output c
   clk -> comparator (vout against vmid) --> pranull_cal (SystemVerilog in d_cosim) --> code[5:0]
 ```
 
+The simulation top level `pranull` joins the calibration logic, run in d_cosim, to the analog pins. Each
+XSPICE dac_bridge output reaches its kit buffer through an ideal unity follower, which keeps the bridge's
+output from slowing the transient. The bridges and followers belong to this simulation interface, not to the
+IP, whose pins are those of the table below.
+
 The output follows Vout - Vmid = RF (I0/2) [alpha (1+d) - (1-d)], so the output rises with the code and the
 null lies at alpha = (1-d)/(1+d). One code step moves the output by about 12.5 mV at typical.
 
@@ -81,7 +86,7 @@ calibration runs, and again for the planted tree fault.
 - `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is
   SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN while signoff/pending lists open items.
 - The sky130A PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with `vlnggen`, Verilator,
-  Icarus Verilog and OpenROAD-flow-scripts in `$FLOW_HOME`.
+  Icarus Verilog, Magic, Netgen, KLayout and OpenROAD-flow-scripts in `$FLOW_HOME`.
 - make, python3 and patch. `.ci/run` installs these Debian packages and checks for the rest.
 
 ## Pins
@@ -112,11 +117,12 @@ starts with vdd ramping from zero, and en rises once vdd is final.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bias_mirror, oa1_core, output_slice, steer_demux, ratio_pair, trim_segment, oa2, tia_feedback, comparator |
-| spice/ | `pranull_analog` and `pranull` (hand-written), the slice array and steering tree (written by scripts/gen_arrays.py), the estimated wire loads |
+| layout/ | Magic scripts of the drawn blocks: oa1_core, output_slice, oa2, tia_feedback and ratio_pair (`make layout` writes the GDS into build/layout) |
+| spice/ | `pranull_analog` and `pranull` (hand-written), the slice array and steering tree (written by scripts/gen_arrays.py), the estimated wire loads between blocks and the poly body loads |
 | rtl/ | calibration logic `pranull_cal` and its d_cosim wrapper |
 | benches/ | ngspice benches of the specification's rows, and runs outside the rows (benches/records.toml) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| flow/, scripts/ | stock OpenROAD flow for the logic, array and segment generators |
+| signoff/ | sign-off configurations (the whole chain, and one of kind analog for each drawn block), the locked limits and the pending list |
+| flow/, scripts/ | stock OpenROAD flow for the logic; array and segment generators, the layout plot and the finger merge of the extracted slice |
 | tests/ | logic testbench and planted faults |
 | doc/ | datasheet, design review, design notes, recorded runs |
 

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the first transistor-level cut: what failed, its cause and
-its fix. Figures are from the schematic with the estimated wire loads, at the corner named.
+Each entry is a design failure met while building the transistor-level design and its layout: what failed, its
+cause and its fix. Figures are from the schematic with the estimated wire loads, at the corner named, unless the
+entry says that they come from an extracted netlist.
 
 ## Bias mirror
 
@@ -160,3 +161,53 @@ differential injection, which gives 94 degrees at 0.76 MHz at ff_hot.
 and is lost at `destroy all`, so the benches create their result vectors up front. `>` in a `let` is output
 redirection (use `gt`), and an indexed vector in an `if` condition was misread, so the conditions use plain
 vectors.
+
+**Behavioural pin sources.** After the start-up bench drove the mode and code pins from behavioural sources
+(`v = v(vsup)*{...}`), calibration and start-up runs at ff_hot ran past the 30-minute limit, and some tt
+samples took 20 minutes instead of 2. The first 6 us of the ff_hot calibrate deck (sample 1, d = -1 %) took
+over 5 CPU-minutes with those sources and 9.0 s with the earlier plain resistors to the supply. The pins are
+now driven by linear controlled sources whose gain is the pin level, which took 9.5 s. With the earlier OA1
+schematic in place and the behavioural sources kept, the same interval still took over 2.5 CPU-minutes, so
+the redesigned OA1 was not the cause.
+
+**Two operating points in the stability bench.** Once the drawn blocks had configurations of their own, the
+same stability deck failed at ss_cold in signoff/oa2.toml: with KLU, gmin and source stepping failed, and the
+transient that ngspice then falls back to, with the 1 GH breaks already in place, ended with every loop gain
+near -145 dB. The deck now solves the operating point first with the breaks shorted, with Sparse and a larger
+iteration limit, and the analog fixture starts the iref pin one lvt Vsg below vdd, since the bench sink has no
+current at 0 V. Every configuration then converges at every corner, and signoff/pranull.toml and
+signoff/oa2.toml give the same margins at ss_cold (70.1 and 96.4 degrees).
+
+## Layout
+
+**Dummies kept by LVS.** oa1_core's pair dummies had their gates on the guard ring (vss) with drain and
+source on the tail, so netgen kept them as an extra device. Their gates now go to the tail bar, and LVS
+drops them as shorted.
+
+**Stale cell file.** Rebuilding oa1_core and oa2 failed with an I/O error on writing the GDS: Magic loaded
+the .mag left by the previous run, whose generated device cells were never saved. Each script now deletes
+its old .mag first and writes only the GDS.
+
+**Minimum areas.** The kit generator's unused bottom gate contacts on 0.15 um devices left metal 1 pieces of
+0.067 um2, and lone via stacks left small metal 3 and metal 4 pads. The scripts widen those contacts to
+0.32 um and draw the pads at least 0.56 x 0.44 um (metal 3) and 1 um long (metal 4).
+
+**Contact spacing at a shared ring corner.** The guard rings of OA2's M10 and M11 met at a corner where both
+drew contacts (mcon.2). Only M10 draws them now.
+
+**A resistor bar ended short.** OA2's nb bar stopped at M11 because its end point went in as the wrong
+argument, which left na and nb unmatched in LVS. The call was corrected.
+
+**Phase margin of the extracted OA1.** With oa1_core and the 64 output slices extracted, OA1's margin at
+ff_hot reads 64.7 degrees against 67.4 on the schematic (`signoff run signoff/oa1.toml`), where oa1_core's
+extraction adds 4.9 pF of wiring capacitance. It keeps 9.7 degrees over the row.
+
+**MIM capacitors above the generator's size.** The kit's MIM generator stops at 30 um a side, and OA1 needs
+45 x 45 um and 34 x 34 um. layout/oa1_core.tcl lifts that check and draws each as one device, which passes
+both DRC decks and matches the schematic in LVS.
+
+**A slow whole chain on the extracted slices.** Magic extracts each output slice as 62 finger devices, about
+4,000 devices for the 64 slices, and a calibration run at ff_hot took about 8 CPU-minutes. The whole-chain
+configuration now reads the slice from scripts/merge_fingers.py, which merges Magic's parallel fingers into
+one multi-finger device each and keeps every extracted capacitor, and the same run takes about 110 s.
+signoff/oa1.toml still judges the slice on Magic's own netlist.

@@ -132,3 +132,21 @@ leakage shows most.
 | ff_hot | +1 % | -133.6 | 596.5 | 11.23 | 11.96 |
 
 The end steps stay within the 10 to 15 mV of the code-step rows at both corners.
+
+## Node range during calibration at ss_cold
+
+benches/node_range.sp runs the calibrate fixture at ss_cold without mismatch and reads how far node A and
+node B move from vmid, from en on and from the first decision on (`signoff sim benches/records.toml
+node_range --corner ss_cold --at imbalance=-0.01,0.0,0.007,0.01`).
+
+| d | Node A from en (mV) | Node B from en (mV) | Node A from the first decision (mV) | Node B from the first decision (mV) |
+|---|---|---|---|---|
+| -1 % | -539.3 to +663.2 | -540.7 to +660.5 | -57.8 to +117.8 | -57.8 to +116.6 |
+| 0 | -539.3 to +663.9 | -540.7 to +659.9 | -56.6 to +104.0 | -56.8 to +105.3 |
+| +0.7 % | -539.3 to +664.3 | -540.7 to +659.5 | -61.0 to +128.3 | -60.1 to +126.2 |
+| +1 % | -539.3 to +664.5 | -540.7 to +659.3 | -59.5 to +118.1 | -58.3 to +117.2 |
+
+The wide swings belong to the first microseconds after en, while the loops come up. From the first decision
+on, both nodes stay within vmid - 61 mV and vmid + 128 mV, inside the range in which both op-amps keep 80 dB
+at ss_cold. This run used the calibrate fixture that drove the mode and code pins from behavioural sources,
+which changes their speed but not their levels.
