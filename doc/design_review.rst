@@ -155,8 +155,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - KLU and a reltol of 3e-3 in the calibration transient; unity followers after the dac bridges; only
        the needed nodes are saved; no planted fault sits on a calibrate row
      - CI wall time in the README; calibration runs of 87 to 107 CPU-s (Pranull datasheet, Calibration runs)
-     - fixed; CI took 27.4 minutes on a fresh clone of b0faa63 (34.0 minutes in an earlier run of the
-       same benches); the code sweep runs once for its rows and once for the planted tree fault
+     - fixed; CI took 27.4 minutes on a fresh clone of b0faa63, and 36.2 minutes on a fresh clone of
+       604fe57, with the drawn core extracted and the start-up row added; the code sweep runs once for its
+       rows and once for the planted tree fault
    * - R22
      - White output noise reaches every comparator decision, and transients are silent.
      - degrades margin
@@ -188,14 +189,16 @@ covering run has not been made yet; each such item is in signoff/pending.
        1.5 times the tail, a 4 x 32/20 mirror per side with a pre-charge follower whose sense trips about
        0.1 V below the final mirror gate, and a pull-down on gp from en until the slices conduct
      - startup row at every corner; residual_offset; common-mode sweeps and recovery (Recorded runs)
-     - fixed: the worst residual at ss_cold is 14.5 mV over 5 samples at d = -1 %, 0 and +1 % (calibrate at ss_cold on the schematic, design K); the other corners are in the datasheet
+     - fixed: the worst residual is 14.75 mV over 45 runs at three corners with the core extracted (CI run
+       of 604fe57)
    * - R24
      - Both op-amps carry start-up pull-downs on their fold bias, yet no row showed start-up.
      - degrades margin
      - project row startup on benches/startup.sp: mode 0, code 32, the calibrate fixture's vdd ramp and en,
        d = -1 %, 0 and +1 %, 5 samples
      - startup
-     - fixed: 0.03 to 0.23 mV at ss_cold over 15 runs (startup at ss_cold on the schematic); every corner runs in CI
+     - fixed: 0.03 to 0.62 mV over 45 runs at three corners with the core extracted (CI run of
+       604fe57)
    * - R25
      - Once a block is drawn, its extracted capacitance and its entry in the estimated wire loads would both be
        simulated.
@@ -225,7 +228,8 @@ covering run has not been made yet; each such item is in signoff/pending.
      - folding sources at 1.5 times the tail; gp pulled down from en by its own device until the slices
        conduct
      - oa1_recovery at ss_cold (Recorded runs); startup
-     - fixed; node A recovers to 1 mV in 2.3 us after +0.2 V and 6.4 us after -0.4 V at ss_cold (Pranull recorded runs, OA1 recovery)
+     - fixed; node A recovers to 1 mV in 2.3 us after +0.2 V and 6.4 us after -0.4 V at ss_cold (Pranull
+       recorded runs, OA1 recovery)
    * - R29
      - The model's offset sigmas would all be zero in a row without samples, and it had no start-up or kickback
        term.

@@ -32,29 +32,33 @@ null lies at alpha = (1-d)/(1+d). One code step moves the output by about 12.5 m
 
 ## Results
 
-Every figure below is from the transistor-level schematic with the estimated wire loads (no layout is drawn
-yet). Each names the configuration, bench and corner of the run that made it; the runs are those of
-`signoff run signoff/pranull.toml` recorded in the Pranull datasheet (Specification rows), where the other
-corners are tabulated.
+OA1's first stage, the 64 output slices, OA2, RF with CF and R01 with R02 are drawn in Magic (layout/), and
+every whole-chain row simulates their extracted netlists (the slices with their parallel fingers merged by
+scripts/merge_fingers.py). The bias mirror, steering tree, trim segment and comparator are simulated from their
+schematics, with the estimated loads of the long nets between blocks and the poly bodies' substrate
+capacitance. Each figure below is from the CI run of commit 604fe57 (`.ci/run` on a fresh clone); the Pranull
+datasheet (Specification rows and Drawn blocks) tabulates every corner.
 
 | Figure | Limit | Result | Run (configuration, bench, corner) |
 |---|---|---|---|
-| Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 12.1 mV at tt, 10.6 mV at ff_hot; 61.2 mV at ss_cold (sample 4), unmet | signoff/pranull.toml, calibrate, each corner |
-| Calibration at tt without mismatch, d = -1 %, 0, +1 % | 25 mV, 40 us | 5.5, 8.3 and 11.0 mV (codes 51, 31, 11), done 34.8 us after en | signoff/pranull.toml, calibrate, tt, --samples 0 |
+| Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 14.75 mV at tt, 13.70 mV at ss_cold, 12.79 mV at ff_hot | signoff/pranull.toml, calibrate, each corner |
 | Calibration time after en | 40 us | 34.8 us | signoff/pranull.toml, calibrate, every corner |
+| Start-up error at the first decision | 1 mV | 0.62 mV | signoff/pranull.toml, startup, ss_cold |
 | Code step within vmid +/- 0.5 V | 10 to 15 mV | 12.34 to 13.14 mV | signoff/pranull.toml, sweep, tt |
-| Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0005 % FS | signoff/pranull.toml, linearity, ss_cold |
-| Phase margin, OA1 and OA2 | 55 deg | 73.4 and 94.4 deg | signoff/pranull.toml, stability, ff_hot |
-| Output noise, 1 Hz to 1 kHz | 150 uV | 110.6 uV | signoff/pranull.toml, noise, ff_hot |
-| Offset drift, -20 C to 85 C | 30 mV | 1.74 mV | signoff/pranull.toml, drift, tt |
-| Supply current, vdd pin | 700 uA | 302.5 uA | signoff/pranull.toml, supply, tt |
-| OA1 and OA2 open-loop gain | 80 dB | 92.5 and 109.4 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ff_hot and ss_cold |
-| OA1, OA2 and comparator offset sigma | 0.3, 0.3, 3 mV | 0.251, 0.283, 1.10 mV | signoff/pranull.toml, offset benches, ff_hot |
+| Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0006 % FS | signoff/pranull.toml, linearity, ss_cold |
+| Phase margin, OA1 and OA2 | 55 deg | 62.8 and 91.7 deg | signoff/pranull.toml, stability, ff_hot |
+| Output noise, 1 Hz to 1 kHz | 150 uV | 110.3 uV | signoff/pranull.toml, noise, ff_hot |
+| Offset drift, -20 C to 85 C | 30 mV | 1.14 mV | signoff/pranull.toml, drift, tt |
+| Supply current, vdd pin | 700 uA | 326.6 uA | signoff/pranull.toml, supply, tt |
+| OA1 and OA2 open-loop gain | 80 dB | 83.9 and 108.6 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ss_cold |
+| OA1, OA2 and comparator offset sigma | 0.3, 0.3, 3 mV | 0.180, 0.227, 1.10 mV | signoff/pranull.toml, offset benches, ss_cold and ff_hot |
 | Logic bench and flow | no failure, no negative slack | 706 checks, 0 failures; 0.143 ns hold slack | signoff/pranull.toml, logic and flow |
+| Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 64.7 deg, OA2 91.0 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
 | Model agreement and model residual | 10 mV, 25 mV | not built | |
 
-The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing. The rows that are not met or not
-built yet are listed in signoff/pending, which CI prints.
+The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing; the residual stretch is met and
+the noise stretch is not. The rows that are not met or not built yet are listed in signoff/pending, which CI
+prints.
 
 ## Quick start
 
@@ -73,13 +77,12 @@ Run the tests, which is what CI runs:
 make test
 ```
 
-This builds the leaf-cell netlists, the generated arrays and the d_cosim library, runs `signoff run` on every
-configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. On the 8-core
-machine, `.ci/run` on a fresh clone of commit b0faa63 took 27.4 minutes of wall time (122 CPU-minutes of
-user time): 18.2 minutes for the rows and 8.9 for the two planted faults, within the 30-minute aim. An
-earlier run, on a fresh clone of commit d3171e4 with the same benches, took 34.0 minutes (155 CPU-minutes);
-what else the machine was running then was not recorded. The code sweep runs twice: after the 45
-calibration runs, and again for the planted tree fault.
+This builds the leaf-cell netlists, the generated arrays, the layouts and the d_cosim library, runs `signoff
+run` on every configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. On the
+8-core machine, `.ci/run` on a fresh clone of commit 604fe57 took 36.2 minutes of wall time (200 CPU-minutes
+of user time). The whole-chain configuration takes most of it: 45 calibration and 45 start-up runs of 81 to
+127 s of wall time each on the extracted core, and the code sweep, which runs again for the planted tree
+fault.
 
 ## What you need
 
