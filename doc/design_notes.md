@@ -137,7 +137,9 @@ Node A collapses to 0.42 V, then overshoots to 0.98 V, where OA1's input stage h
 ss_cold, and recovers at 13 mV/us. The decisions on edges 10 and 15 see an output still far from settled.
 A free-running bench clock, which removes the code change from 0 to 32 during start-up, did not move it. The
 fix belongs in OA1: a first stage whose input range reaches well above vmid at ss_cold, and a start-up that
-brings gp down with the sinks. It is listed in signoff/pending.
+brings gp down with the sinks. That was the second attempt, OA1 design K (see OA1 above): on the schematic the
+worst residual at ss_cold fell to 14.5 mV over the 15 runs (`signoff sim signoff/pranull.toml calibrate
+--corner ss_cold`), and with the core extracted to 13.7 mV (CI run of commit 604fe57).
 
 **A 40-minute CI.** The first whole CI run on a fresh clone took 40.6 minutes: the code sweep, scheduled
 after the 45 calibration runs, took 14.6 minutes and the planted tree fault runs it again alone. Every point of
