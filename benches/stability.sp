@@ -35,11 +35,9 @@ vinject_minus inject_minus 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-* Solve the operating point once with the breaks shorted, with Sparse rather than KLU. With KLU, gmin and
-* source stepping failed at ss_cold, and the transient that ngspice then falls back to ends with every bias
-* off once the 1 GH breaks are in place.
+* Use Sparse rather than KLU. With KLU, gmin and source stepping failed at ss_cold, and the transient that
+* ngspice then falls back to ends with every bias off, since the 1 GH breaks are in place.
 option itl1=1000
-op
 
 * OA1 in the INIC loop, OA2 closed
 alter lbreak_a inductance = 1e9

@@ -1,7 +1,6 @@
 """Layout plot for the datasheet."""
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # kit layers worth showing, drawn in this order

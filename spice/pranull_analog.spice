@@ -71,7 +71,7 @@ xcomp vdd vss en ib_cmp clk vout vmid comp comparator
 * poly bodies over the substrate
 xpoly vss arm_a arm_b t0 t63 poly_loads
 
-* estimated wiring, dropped block by block once drawn
+* estimated long nets between blocks, which no layout draws
 xloads vss arm_a arm_b vout gp gn vmid wire_loads
 .ends pranull_loops
 

@@ -175,9 +175,9 @@ the redesigned OA1 was not the cause.
 **Two operating points in the stability bench.** Once the drawn blocks had configurations of their own, the
 same stability deck failed at ss_cold in signoff/oa2.toml: with KLU, gmin and source stepping failed, and the
 transient that ngspice then falls back to, with the 1 GH breaks already in place, ended with every loop gain
-near -145 dB. The deck now solves the operating point first with the breaks shorted, with Sparse and a larger
-iteration limit, and the analog fixture starts the iref pin one lvt Vsg below vdd, since the bench sink has no
-current at 0 V. Every configuration then converges at every corner, and signoff/pranull.toml and
+near -145 dB. The deck now uses Sparse with a larger iteration limit, and the analog fixture starts the iref
+pin one lvt Vsg below vdd, since the bench sink has no current at 0 V. An extra operating point solved before
+the breaks went in changed no figure, since each ac analysis solves its own, and was dropped. Every configuration then converges at every corner, and signoff/pranull.toml and
 signoff/oa2.toml give the same margins at ss_cold (70.1 and 96.4 degrees).
 
 ## Layout
