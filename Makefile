@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists arrays layout layout-plots test signoff calibrate step oa2-noise records plots clean
+.PHONY: all netlists arrays layout layout-plots test signoff model-check calibrate step oa2-noise records model-records plots clean
 
 all: netlists arrays cosim layout $(BUILD)/extracted/output_slice_merged.spice
 
@@ -70,7 +70,11 @@ signoff: all
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
-test: signoff
+# Run the model's own tests first, since every model figure depends on them.
+model-check:
+	python3 -m unittest -v tests/model/test_pranull.py
+
+test: model-check signoff
 
 # Calibrate once at typical with the sensor 0.5 % out of balance.
 calibrate: all
@@ -107,6 +111,18 @@ records: all
 	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
 	  --out $(RECORDS)/calibrate_ss_cold
 	signoff sim benches/records.toml end_codes --corner tt,ff_hot --at imbalance=-0.01,0.0,0.01 -j 3 --out $(RECORDS)/end_codes
+
+# Model records outside CI: residual against d in 0.01 % steps, full linearity and yield at each corner, and the
+# model beside calibrations without mismatch at the same d.
+model-records: all
+	signoff sim signoff/pranull.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/model
+	signoff sim signoff/pranull.toml calibrate --corner tt,ff_hot --samples 0 --at imbalance=-0.01,0.0,0.01 -j 3 \
+	  --out $(RECORDS)/calibrate_ends
+	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
+	  --out $(RECORDS)/calibrate_ss_cold
+	python3 -m model.records $(foreach corner,tt ss_cold ff_hot,$(RECORDS)/model/spec/model/$(corner)) \
+	  --calibrate $(RECORDS)/calibrate_ends $(RECORDS)/calibrate_ss_cold > $(RECORDS)/model_records.md
+	cat $(RECORDS)/model_records.md
 
 clean:
 	rm -rf $(BUILD)

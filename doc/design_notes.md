@@ -213,3 +213,25 @@ both DRC decks and matches the schematic in LVS.
 configuration now reads the slice from scripts/merge_fingers.py, which merges Magic's parallel fingers into
 one multi-finger device each and keeps every extracted capacitor, and the same run takes about 110 s.
 signoff/oa1.toml still judges the slice on Magic's own netlist.
+
+## Model
+
+**The step's time constant did not describe the decision.** The first model settled each trial as
+exp(-4.5 us/tau), with tau read at 63 % of the step from code 32 to code 16. That tau is 66 ns at tt, set by
+the fast edge of the step, and it predicts nothing left at the next decision. The transient shows a small
+overshoot instead: at edge 15 the output still sits 0.10 % of the step beyond its settled value, on the far
+side (`signoff sim signoff/pranull.toml model --corner tt`). The model now carries the signed share of the
+step that is left at the decision (settle_left_at_decision_pct), and prints tau alongside for reference.
+
+**Start-up error counted the kickback twice.** Edge 10 of the transient includes the comparator's kickback,
+which the model also adds to every decision. The start-up term is now the error at edge 10 less the kickback
+read on edges 18 to 20.
+
+**A figure far inside its limit read as a missing unit.** signoff flagged the agreement of 0.11 mV against
+10 mV as a figure printed without its unit's prefix. The figure is in mV, so the model bench lists it under
+as_printed.
+
+**The sweep in Gray order was no faster.** Every point of the transistor code sweep falls back to gmin
+stepping, because each code change flips the select lines and the steering tree. Sweeping the codes in Gray
+order, one select line per step, still needed gmin stepping at all 64 points, and took no less time. The
+model bench keeps the binary sweep and sweeps only the codes that the window can hold, three at a time.
