@@ -12,6 +12,9 @@ set num_threads=1
 * the supply serves as the noise input, which the output figure does not use
 alter @vsup[acmag] = 1
 noise v(vout, vmid) vsup dec 20 1 1k
+* keep the spectrum for the datasheet plot
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let total = onoise_total*1e6
 echo "out_uv_rms = $&total"

@@ -46,6 +46,8 @@ ac dec 40 10 1g
 let loop = -v(arm_a)/v(sense_a)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+* keep the loop for the datasheet plot
+wrdata loop_oa1.txt loop_db loop_deg
 meas ac crossing_a when loop_db=0 fall=1
 if crossing_a < 0 | crossing_a > 1e9
   echo "stability: OA1 loop gain never crosses 0 dB"
@@ -71,6 +73,7 @@ ac dec 40 10 1g
 let loop = -(v(arm_a) - v(arm_b))/(v(plus_b) - v(minus_b))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop_oa2.txt loop_db loop_deg
 meas ac crossing_b when loop_db=0 fall=1
 if crossing_b < 0 | crossing_b > 1e9
   echo "stability: OA2 loop gain never crosses 0 dB"
