@@ -80,12 +80,29 @@ calibrate: all
 step: all
 	signoff sim benches/records.toml step --corner tt
 
-# Datasheet plots, written to doc/ by scripts/plot_datasheet.py from a sweep and a calibration at tt.
+# Datasheet plots in doc/ from their own runs, outside CI. Each run keeps to three cores, and they run one
+# after another. The model step comes last, so the transistor plots are drawn even when it fails.
+PLOTS := $(BUILD)/plots
+PLOT := python3 scripts/plot_datasheet.py --out doc
+
 plots: all
-	signoff sim signoff/pranull.toml sweep --corner tt
-	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005
-	python3 scripts/plot_datasheet.py build/signoff/pranull.sim.sweep/spec/sweep/tt \
-	  build/signoff/pranull.sim.calibrate/spec/calibrate/tt_imbalance_0.005/calibrate.txt --out doc
+	@echo "plots: code sweep at tt, ss_cold and ff_hot"
+	signoff sim signoff/pranull.toml sweep --corner tt,ss_cold,ff_hot -j 3 --out $(PLOTS)/sweep
+	$(PLOT) sweep $(PLOTS)/sweep/spec/sweep/tt $(PLOTS)/sweep/spec/sweep/ss_cold \
+	  $(PLOTS)/sweep/spec/sweep/ff_hot
+	@echo "plots: calibration transient at tt, d = 0.5 %"
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005 --out $(PLOTS)/calibration
+	$(PLOT) calibration $(PLOTS)/calibration/spec/calibrate/tt_imbalance_0.005/calibrate.txt
+	@echo "plots: loop gain and output noise at tt"
+	signoff sim signoff/pranull.toml stability noise --corner tt -j 2 --out $(PLOTS)/small_signal
+	$(PLOT) loop-gain $(PLOTS)/small_signal/spec/stability/tt
+	$(PLOT) noise $(PLOTS)/small_signal/spec/noise/tt
+	@echo "plots: calibrate at tt, 5 samples, d = -1 %, 0 and +1 %"
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 5 --at imbalance=-0.01,0.0,0.01 -j 3 \
+	  --out $(PLOTS)/calibrate
+	@echo "plots: model draws at tt and their residual histogram"
+	signoff sim signoff/pranull.toml model --corner tt --out $(PLOTS)/model
+	$(PLOT) residual $(PLOTS)/model/spec/model/tt $(PLOTS)/calibrate/spec/calibrate
 
 oa2-noise: all
 	for corner in tt ss_cold ff_hot; do signoff sim benches/records.toml oa2_noise --corner $$corner; done
