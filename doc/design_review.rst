@@ -157,13 +157,15 @@ covering run has not been made yet; each such item is in signoff/pending.
      - CI wall time in the README; calibration runs of 87 to 107 CPU-s (Pranull datasheet, Calibration runs)
      - fixed; CI took 27.4 minutes on a fresh clone of b0faa63, and 36.2 minutes on a fresh clone of
        604fe57, with the drawn core extracted and the start-up row added; the code sweep runs once for its
-       rows and once for the planted tree fault
+       rows and once for the planted tree fault. With the model bench, which runs again for the planted
+       segment fault, it took 46.0 minutes on a fresh clone of c6956d8
    * - R22
      - White output noise reaches every comparator decision, and transients are silent.
      - degrades margin
      - the residual budget carries it and the model must draw it
      - model_residual
-     - open: the model is not built
+     - fixed; the model draws 1.62 to 2.00 mV rms of decision noise from .noise of the whole chain over
+       1 Hz to 100 MHz, and its 99.73rd percentile is 18.01 mV at ss_cold (CI run of commit c6956d8)
    * - S1
      - The bench's iref sink worked below vss, so it would hide a mirror input without headroom at ss_cold.
      - degrades margin
@@ -237,7 +239,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - the model's spreads from mismatch runs under its own fixed seeds; start-up and kickback terms from short
        transients
      - model_residual, model_agreement
-     - open: the model is not built
+     - fixed; the model bench runs the offset benches and the string under its own 30 seeds, and reads the
+       start-up error, the settling left at a decision and the kickback from one whole-chain transient;
+       agreement 0.36 mV at worst (ff_hot), residual 18.01 mV at worst (ss_cold), CI run of commit c6956d8
    * - R30
      - Magic extracts no capacitance from resistor layers and res_generic_po has no substrate capacitance, and
        RF's res_high_po bodies were tied to their own ends.
@@ -262,4 +266,5 @@ covering run has not been made yet; each such item is in signoff/pending.
        a plain r body with thermal noise, and isnoisy=0 appears there only in commented-out lines. It is set
        in the separate libs.ref model file, which no bench reads
      - noise at every corner
-     - closed: the noise row already includes them
+     - closed: the noise row already includes them, and the model bench checks RF's .noise density
+       against 4kTR at every corner

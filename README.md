@@ -36,8 +36,8 @@ OA1's first stage, the 64 output slices, OA2, RF with CF and R01 with R02 are dr
 every whole-chain row simulates their extracted netlists (the slices with their parallel fingers merged by
 scripts/merge_fingers.py). The bias mirror, steering tree, trim segment and comparator are simulated from their
 schematics, with the estimated loads of the long nets between blocks and the poly bodies' substrate
-capacitance. Each figure below is from the CI run of commit 604fe57 (`.ci/run` on a fresh clone); the Pranull
-datasheet (Specification rows and Drawn blocks) tabulates every corner.
+capacitance. Each figure below is from the CI run of commit c6956d8 (`.ci/run` on a fresh clone); the Pranull
+datasheet (Specification rows, Model and Drawn blocks) tabulates every corner.
 
 | Figure | Limit | Result | Run (configuration, bench, corner) |
 |---|---|---|---|
@@ -54,11 +54,11 @@ datasheet (Specification rows and Drawn blocks) tabulates every corner.
 | OA1, OA2 and comparator offset sigma | 0.3, 0.3, 3 mV | 0.180, 0.227, 1.10 mV | signoff/pranull.toml, offset benches, ss_cold and ff_hot |
 | Logic bench and flow | no failure, no negative slack | 706 checks, 0 failures; 0.143 ns hold slack | signoff/pranull.toml, logic and flow |
 | Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 64.7 deg, OA2 91.0 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
-| Model agreement and model residual | 10 mV, 25 mV | not built | |
+| Model against the transistor code sweep | 10 mV | 0.36 mV | signoff/pranull.toml, model, ff_hot |
+| Residual predicted by the model, 99.73rd percentile of 10,000 draws | 25 mV | 18.01 mV | signoff/pranull.toml, model, ss_cold |
 
-The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing; the residual stretch is met and
-the noise stretch is not. The rows that are not met or not built yet are listed in signoff/pending, which CI
-prints.
+The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing. The residual stretch is met on
+the transistors, and the noise stretch is not. signoff/pending, which CI prints, lists no open row.
 
 ## Quick start
 
@@ -71,18 +71,30 @@ make calibrate
 It prints the final code (`final_code`), the residual output offset read 5 us after `done`
 (`residual_mv`, with its sign in `residual_signed_mv`) and the time from `en` to `done` (`cal_time_us`).
 
+Run the model at typical, which prints each of its parameters, the agreement with a transistor code sweep and
+the predicted residual:
+
+```
+signoff sim signoff/pranull.toml model --corner tt
+```
+
+`make model-records` repeats the model's longer runs (residual against d in fine steps, full linearity and
+yield at each corner, Pranull recorded runs), and `make plots` redraws the datasheet's curves.
+
 Run the tests, which is what CI runs:
 
 ```
 make test
 ```
 
-This builds the leaf-cell netlists, the generated arrays, the layouts and the d_cosim library, runs `signoff
-run` on every configuration in signoff/, prints signoff/pending and ends with a `passed, failed` line. On the
-8-core machine, `.ci/run` on a fresh clone of commit 604fe57 took 36.2 minutes of wall time (200 CPU-minutes
-of user time). The whole-chain configuration takes most of it: 45 calibration and 45 start-up runs of 81 to
-127 s of wall time each on the extracted core, and the code sweep, which runs again for the planted tree
-fault.
+This runs the model's tests, builds the leaf-cell netlists, the generated arrays, the layouts and the d_cosim
+library, runs `signoff run` on every configuration in signoff/, prints signoff/pending and ends with a
+`passed, failed` line. On the 8-core machine, `.ci/run` on a fresh clone of commit c6956d8 took 46.0 minutes
+of wall time (286 CPU-minutes of user time), over the 30-minute aim. The datasheet plot runs shared the machine
+during part of its first 15 minutes. The whole-chain configuration takes most of it: 45 calibration and 45 start-up runs of
+81 to 127 s of wall time each on the extracted core, the code sweep, which runs again for the planted tree
+fault, and the model bench (about 12 CPU-minutes at each corner, most of it in its own code sweeps), which runs
+again for the planted segment fault.
 
 ## What you need
 
@@ -90,7 +102,8 @@ fault.
   SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN while signoff/pending lists open items.
 - The sky130A PDK under `$PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with `vlnggen`, Verilator,
   Icarus Verilog, Magic, Netgen, KLayout and OpenROAD-flow-scripts in `$FLOW_HOME`.
-- make, python3 and patch. `.ci/run` installs these Debian packages and checks for the rest.
+- make, python3, pip and patch, which `.ci/run` installs as Debian packages, and numpy 2.4.6 for the model,
+  which it installs with pip. `make plots` also needs matplotlib. `.ci/run` checks for the rest.
 
 ## Pins
 
@@ -126,7 +139,8 @@ starts with vdd ramping from zero, and en rises once vdd is final.
 | benches/ | ngspice benches of the specification's rows, and runs outside the rows (benches/records.toml) |
 | signoff/ | sign-off configurations (the whole chain, and one of kind analog for each drawn block), the locked limits and the pending list |
 | flow/, scripts/ | stock OpenROAD flow for the logic; array and segment generators, the layout plot and the finger merge of the extracted slice |
-| tests/ | logic testbench and planted faults |
+| model/ | the Python model (pranull.py), its bench with the block decks it runs (bench.py, decks/) and its records (records.py) |
+| tests/ | logic testbench, model tests and planted faults |
 | doc/ | datasheet, design review, design notes, recorded runs |
 
 xschem/trim_segment.sch is written by scripts/gen_segment.py, and spice/slice_array.spice and

@@ -1,83 +1,193 @@
 # Pranull datasheet
 
-Pranull reads a piezoresistive bridge in current mode and trims its own zero at power-up. This page gives the
-transistor-level design on SKY130 with its drawn core. OA1's first stage (oa1_core), the 64 output slices,
+Pranull reads a piezoresistive pressure bridge in current mode and trims its own zero at power-up. A cascoded
+PMOS mirror drives I0 = 100 uA into the bridge top, and both 4 kOhm arms end in op-amp virtual grounds at
+mid-rail. OA1 with the resistor string R01/R02 is a current negative impedance converter (INIC) that pulls
+alpha times the arm A current out of node B, so the transimpedance stage OA2 with RF = 250 kOhm carries only
+the difference. After en rises, a six-bit binary search moves alpha in 0.1 % steps until a clocked comparator
+sees the output cross mid-rail. The output then follows
+
+    vout - vmid = RF (I0/2) [alpha(k) (1 + d) - (1 - d)]
+
+where d is the arm imbalance and k the code, so the output rises with the code and one code step moves it by
+about 12.7 mV at tt. The IP is transistor-level on SKY130. OA1's first stage (oa1_core), the 64 output slices,
 OA2, RF with CF (tia_feedback) and R01 with R02 (ratio_pair) are drawn, and every whole-chain row simulates
-their extracted netlists. The bias mirror, the steering tree, the trim segment and the comparator are still
-simulated from their xschem schematics, with junction areas, the estimated wire loads of the long nets
-between blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spice/poly_loads.spice).
-signoff prints such rows as "met on the schematic", since part of the chain is not drawn.
+their extracted netlists. The bias mirror, the steering tree, the trim segment and the comparator are
+simulated from their xschem schematics, with junction areas, the estimated loads of the long nets between
+blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spice/poly_loads.spice).
 
-## Operation
+## Operating conditions
 
-At power-up the mirror drives I0 = 100 uA into the bridge and the two loops come up: OA1 holds node A at
-vmid through the slice selected by the code, and OA2 holds node B at node A through RF. Code 32 is applied
-from en. Six decisions on rising clock edges 10 to 35 after en set the code one bit at a time, and done rises
-on the falling edge after edge 35. The figure below is a calibration at tt with the sensor 0.5 % out of balance
-(run `make calibrate` at commit 604fe57, which ends on code 21 with -10.0 mV of residual).
+| Parameter | Range |
+|---|---|
+| Supply vdd | 1.62 V to 1.98 V |
+| Temperature | -20 C to 85 C |
+| Reference into iref | 10 uA, sunk by a source that keeps its current down to 0.2 V on the pin |
+| vmid | vdd/2, through about 1 kOhm of source impedance |
+| Clock | 1 MHz, rail to rail |
+| Bridge | two 4 kOhm arms, imbalance d within -1 % to +1 % at calibration |
+| Full scale after calibration | +/-2 % dR/R, +/-0.5 V at the output |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V; vss is the simulation ground |
+| vmid | input | mid-rail reference, vdd/2 |
+| iref | input | 10 uA reference. From the first decision on the pin sits at 0.72 V or more; during the first microseconds after en it can dip below 0.2 V |
+| en | input | low: bias off, slices parked, logic reset; rising: power-up and calibration |
+| clk | input | 1 MHz; the comparator decides on rising edges |
+| mode | input | sampled when en rises; 1 calibrates, 0 applies code_in |
+| code_in[5:0] | input | code on pins (mode 0) |
+| bridge, arm_a, arm_b | analog | bridge top, node A, node B |
+| vout | output | transimpedance output |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0) |
+
+## Calibration sequence
+
+Apply vdd, then raise en with mode high. Code 32 is applied from en, and the bias and both loops start while
+the clock counts nine rising edges. The comparator decides on rising edges 10, 15, 20, 25, 30 and 35 after en
+(bits 5 to 0), so each trial code settles for 4.5 us. The logic samples each decision on the next falling
+edge, clears the trial bit when the output was above mid-rail, and applies the next trial code on that edge.
+done rises on the falling edge after edge 35, at most 35.5 us after en, and the code then holds while en stays
+high. The search keeps the last code whose output lies below mid-rail, so the residual offset normally lies
+within one step below vmid.
+
+The figure below is a calibration at tt with the sensor 0.5 % out of balance, without mismatch, which ends on
+code 21 with -10.0 mV of residual (`make calibrate` at commit 604fe57, whose circuits are unchanged since).
 
 ![Start-up calibration at tt](calibration.png)
 
-The code sweep with the code on pins shows the transfer that the search walks along. The shaded band is the
-+/-0.5 V window in which the code-step rows are judged.
+The code sweep with the code on pins shows the transfer that the search walks along at each corner. The shaded
+band is the +/-0.5 V window in which the code-step rows and the model's agreement are judged.
 
-![Output against code at tt](code_sweep.png)
-
-Both plots are written by scripts/plot_datasheet.py (`make plots`, which needs matplotlib) from the sweep
-bench at tt and the calibration above.
+![Output against code at tt, ss_cold and ff_hot](code_sweep.png)
 
 ## Specification rows
 
-Every figure below is from the CI run of commit 604fe57 (`.ci/run` on a fresh clone, which runs
-`signoff run` on every configuration in signoff/), read from its spec/table.md and run logs. Worst is over the
-corners named, and over 5 or 30 mismatch samples where the row asks for them. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and
-capacitance).
+Every figure below is from the CI run of commit c6956d8 (`.ci/run` on a fresh clone, which runs `signoff run`
+on every configuration in signoff/), read from its spec/table.md and run logs. Worst is over the corners
+named, and over 5 or 30 mismatch samples where the row asks for them. Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+"Extracted core" means the drawn blocks from their extracted netlists and the rest from schematics, which
+signoff prints as "met on the schematic".
 
-| Row | Limit | Worst | Unit | Where | Least | Status |
-|---|---|---|---|---|---|---|
-| Residual output offset after calibration, d = -1 % to +1 %, mismatch | at most 25 | 14.75 | mV | tt d = -1 % sample 2 | 0.57 | met (stretch of 15 met) |
-| Calibration done after en, 1 MHz clock | at most 40 | 34.80 | us | every run | 34.80 | met |
-| Start-up over by edge 10, code 32 on the pins | at most 1 | 0.62 | mV | ss_cold d = +1 % sample 1 | 0.03 | met (project row) |
-| Nonlinearity over +/-2 % dR/R, share of full scale | at most 0.1 | 0.00057 | % | ss_cold | 0.00025 | met |
-| Smallest signed code step within vmid +/- 0.5 V | at least 10 | 12.34 | mV | tt | | met |
-| Largest signed code step within vmid +/- 0.5 V | at most 15 | 13.14 | mV | tt | | met |
-| Phase margin of OA1 in the INIC loop | at least 55 | 62.8 | deg | ff_hot | 67.2 | met |
-| Phase margin of OA2 in the transimpedance loop | at least 55 | 91.7 | deg | ff_hot | 94.5 | met |
-| Output noise 1 Hz to 1 kHz, .noise | at most 150 | 110.3 | uV | ff_hot | 102.1 | met (stretch of 80 missed) |
-| Offset drift -20 C to 85 C, code held from 27 C, mismatch | at most 30 | 1.14 | mV | tt sample 2 | 0.24 | met |
-| Supply current after calibration, vdd pin alone | at most 700 | 326.6 | uA | tt | | met |
-| OA1 open-loop gain, taps 0, 31 and 63 | at least 80 | 83.9 | dB | ss_cold | 85.8 | met |
-| OA2 open-loop gain, output at vmid and vmid +/- 0.5 V | at least 80 | 108.6 | dB | ss_cold | 109.6 | met |
-| OA1 offset sigma, 30 samples | at most 0.3 | 0.180 | mV | ss_cold | 0.170 | met |
-| OA2 offset sigma, 30 samples | at most 0.3 | 0.227 | mV | ss_cold | 0.225 | met |
-| Comparator offset sigma, 30 samples | at most 3 | 1.10 | mV | ff_hot | 1.02 | met |
-| Lowest iref pin voltage from the first decision on | at least 0.2 | 0.723 | V | ss_cold d = -1 % sample 1 | | met (project row) |
-| Calibration logic bench, failures | at most 0 | 0 | | Icarus | | met |
-| Calibration logic bench, checks | at least 64 | 706 | | Icarus | | met |
-| Logic after the stock flow, setup slack | at least 0 | 297.7 | ns | slow corner | | met |
-| Logic after the stock flow, hold slack | at least 0 | 0.143 | ns | fast corner | | met |
-| Logic after the stock flow, route violations | at most 0 | 0 | | | | met |
-| Model agreement with the transistors | at most 10 | | mV | | | not built |
-| Model residual, 99.73rd percentile | at most 25 | | mV | | | not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Residual output offset after calibration, d = -1 % to +1 %, mismatch | at most 25 mV | 14.75 mV | tt, d = -1 %, sample 2 | extracted core | met (stretch of 15 met) |
+| Calibration done after en, 1 MHz clock | at most 40 us | 34.80 us | every run | extracted core | met |
+| Start-up over by edge 10, code 32 on the pins | at most 1 mV | 0.62 mV | ss_cold, d = +1 %, sample 1 | extracted core | met (project row) |
+| Nonlinearity over +/-2 % dR/R, share of full scale | at most 0.1 % | 0.00057 % | ss_cold | extracted core | met |
+| Smallest signed code step within vmid +/- 0.5 V | at least 10 mV | 12.34 mV | tt | extracted core | met |
+| Largest signed code step within vmid +/- 0.5 V | at most 15 mV | 13.14 mV | tt | extracted core | met |
+| Phase margin of OA1 in the INIC loop | at least 55 deg | 62.8 deg | ff_hot | extracted core | met |
+| Phase margin of OA2 in the transimpedance loop | at least 55 deg | 91.7 deg | ff_hot | extracted core | met |
+| Output noise 1 Hz to 1 kHz, .noise | at most 150 uV | 110.3 uV | ff_hot | extracted core | met (stretch of 80 missed) |
+| Offset drift -20 C to 85 C, code held from 27 C, mismatch | at most 30 mV | 1.14 mV | tt, sample 2 | extracted core | met |
+| Supply current after calibration, vdd pin alone | at most 700 uA | 326.6 uA | tt | extracted core | met |
+| OA1 open-loop gain, taps 0, 31 and 63 | at least 80 dB | 83.9 dB | ss_cold | extracted core | met |
+| OA2 open-loop gain, output at vmid and vmid +/- 0.5 V | at least 80 dB | 108.6 dB | ss_cold | extracted core | met |
+| OA1 offset sigma, 30 samples | at most 0.3 mV | 0.180 mV | ss_cold | extracted core | met |
+| OA2 offset sigma, 30 samples | at most 0.3 mV | 0.227 mV | ss_cold | extracted core | met |
+| Comparator offset sigma, 30 samples | at most 3 mV | 1.10 mV | ff_hot | schematic | met |
+| Lowest iref pin voltage from the first decision on | at least 0.2 V | 0.723 V | ss_cold, d = -1 %, sample 1 | extracted core | met (project row) |
+| Model against transistors, code sweep within vmid +/- 0.5 V at d = -1 %, 0, +1 % | at most 10 mV | 0.36 mV | ff_hot | model and extracted core | met |
+| Residual predicted by the model, 99.73rd percentile of 10,000 draws | at most 25 mV | 18.01 mV | ss_cold | model | met |
+| Calibration logic bench, failures | at most 0 | 0 | Icarus | logic | met |
+| Calibration logic bench, checks | at least 64 | 706 | Icarus | logic | met |
+| Logic after the stock flow, setup slack | at least 0 ns | 297.7 ns | slow corner | flow | met |
+| Logic after the stock flow, hold slack | at least 0 ns | 0.143 ns | fast corner | flow | met |
+| Logic after the stock flow, route violations | at most 0 | 0 | | flow | met |
 
-The worst residual, start-up error and output noise at each corner:
+The worst figures of the main rows at each corner:
 
-| Corner | Residual (mV) | Start-up error (mV) | Output noise (uV rms) |
-|---|---|---|---|
-| tt | 14.75 | 0.43 | 106.4 |
-| ss_cold | 13.70 | 0.62 | 102.1 |
-| ff_hot | 12.79 | 0.53 | 110.3 |
+| Corner | Residual (mV) | Start-up error (mV) | Output noise (uV rms) | Model agreement (mV) | Model residual (mV) |
+|---|---|---|---|---|---|
+| tt | 14.75 | 0.43 | 106.4 | 0.11 | 17.17 |
+| ss_cold | 13.70 | 0.62 | 102.1 | 0.09 | 18.01 |
+| ff_hot | 12.79 | 0.53 | 110.3 | 0.36 | 16.37 |
 
-Every residual is negative (from -14.75 to -0.57 mV): the search keeps the last code whose output lies below
-mid-rail, so the residual lies within one step below it. The noise figure is a `.noise` analysis of the whole
-chain. The kit's res_high_po model in the combined models that the benches load has a noisy body, so RF, OA2's
-degeneration resistors and OA1's zero resistor are in it.
+Every transistor residual is negative (from -14.75 to -0.57 mV), as the search intends. The noise figure is a
+`.noise` analysis of the whole chain. The kit's res_high_po model in the combined models that the benches
+load has a noisy body, so RF, OA2's degeneration resistors and OA1's zero resistor are in it. The model bench
+checks this at every corner: RF's own noise density in .noise equals 4kTR to within 0.0001 %.
 
 The offset sigmas come from the extracted netlists, where each finger draws its own mismatch, and are lower
 than the schematic's 0.251 mV (OA1) and 0.283 mV (OA2) at ff_hot. The kit scales each device's mismatch by
 its own area, so both netlists model the same spread, and an estimate from 30 samples is itself uncertain by
 about 13 %.
+
+## Model
+
+model/pranull.py holds the transfer law with its error terms and the search, and `python3 -m model.bench`
+(bench `model` in signoff/pranull.toml) feeds it at each corner from its own block runs on the same netlists
+as the whole chain. The output at code k is
+
+    vout - vmid = RF (I0/2) [alpha(k) (1 + d) - (1 - d)] + Vos1 + NG(k) Vos2 - NG(k) (vout - vmid)/A2(vout)
+
+with NG(k) = 1 + RF/(RA + RB) + RF/R02(k) (1 + R01(k)/(RA + RB)), the noise gain that OA2's offset sees with
+node A held by OA1. alpha(k), R01(k) and R02(k) come from a DC run of ratio_pair and trim_segment alone with
+node A and node B held at mid-rail and the bridge current forced into one tap at a time. I0 comes from the
+mirror into the bridge arms, RF from tia_feedback over the output's +/-2 uA, and OA2's input against its
+output from a servo run of oa2 with RF as load. A transient of the whole chain from the vdd ramp, with code 32
+and then code 16 on the pins, gives the error at edge 10, the share of the step left at the next decision and
+the comparator's kickback. The decision noise is the whole chain's output noise from .noise over 1 Hz to
+100 MHz, which holds the loop's whole band. The comparator's own latch noise is not in it, since ngspice has
+no periodic noise analysis. These runs are without mismatch, as are the transistor code sweeps that the model
+is compared with. The spreads come from 30 mismatch runs of the offset benches and of the string, which the
+bench switches on with its own seeds (101 to 130).
+
+The search runs in Python as the logic runs it, over 10,000 draws with d uniform in -1 % to +1 % (seed 7).
+Each draw takes offsets and the R01/R02 ratio from the spreads, and each decision sees the comparator's
+offset, fresh decision noise, the kickback, and the share of the last step still settling (or the start-up
+error at the first decision).
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Mean alpha step (%) | 0.1012 | 0.1013 | 0.1011 |
+| I0 (uA) | 100.17 | 99.79 | 101.81 |
+| RF (kOhm) | 251.5 | 278.1 | 223.3 |
+| Code step RF (I0/2) times the alpha step (mV) | 12.74 | 14.05 | 11.49 |
+| Noise gain at code 32 | 105.8 | 112.4 | 97.3 |
+| OA2 gain at vmid - 0.5 V and vmid + 0.5 V (dB) | 110.3, 110.2 | 110.0, 110.0 | 110.5, 110.2 |
+| Systematic offset OA1, OA2, comparator (mV) | -0.009, -0.021, -0.059 | -0.038, -0.022, 0.020 | 0.014, -0.016, -0.332 |
+| Offset sigma OA1, OA2, comparator (mV) | 0.172, 0.233, 1.48 | 0.184, 0.230, 1.46 | 0.168, 0.237, 1.50 |
+| R01/R02 ratio sigma (%) | 0.135 | 0.135 | 0.135 |
+| Step time constant to 63 % (us) | 0.066 | 0.067 | 0.056 |
+| Share of a step left at the next decision (%) | -0.104 | -0.087 | -0.127 |
+| Start-up error at edge 10 (mV) | 0.06 | 0.17 | 0.19 |
+| Kickback (mV) | -0.09 | -0.03 | -0.13 |
+| Decision noise, 1 Hz to 100 MHz (mV rms) | 1.80 | 1.62 | 2.00 |
+| Model residual, mean and largest of 10,000 draws (mV) | -6.38, 18.97 | -7.03, 20.11 | -6.00, 22.38 |
+| Share of draws within 25 mV (%) | 100 | 100 | 100 |
+
+The histogram shows the model's residual over its draws at tt, with the whole chain's calibrations at tt
+(d = -1 %, 0 and +1 %, 5 mismatch samples each) marked.
+
+![Residual offset, model draws and transistor calibrations at tt](residual_distribution.png)
+
+The model ends on the same code as the whole chain in every calibration without mismatch that was run beside
+it, with residuals within 0.14 mV (Pranull recorded runs, Model records, which also give the residual against
+d in 0.01 % steps, the full linearity and the yield over 100,000 draws).
+
+## Loops and noise
+
+Each loop is broken at its op-amp's input with the other loop closed, at the d = 0 null. At tt OA1 crosses
+over at 871 kHz with 66.0 degrees of margin and OA2 at 656 kHz with 92.9 degrees. The worst margins are at
+ff_hot (table above).
+
+![Loop gain and phase of OA1 and OA2 at tt](loop_gain.png)
+
+The output noise density at the d = 0 null comes from the noise bench's .noise analysis of the whole chain.
+
+![Output noise density at tt](noise_density.png)
+
+The plots are written by scripts/plot_datasheet.py. `make plots` reruns their runs: the sweep bench at the
+three corners, the calibrate bench at tt (d = 0.5 % without mismatch, and d = -1 %, 0 and +1 % with 5 samples),
+the stability and noise benches at tt, and the model bench at tt. The transistor plots were drawn by
+`make plots` on the circuits of commit cd0220d, which this landing leaves unchanged. The residual histogram
+was drawn by the same script from the model bench at tt and the calibrate runs at tt of the CI run of commit
+c6956d8.
 
 ## Drawn blocks
 
@@ -92,9 +202,8 @@ with that block extracted and the rest from schematics. Figures from the same CI
 | signoff/tia_feedback.toml | tia_feedback | 3,980 | 34 | OA2 94.9 / 97.0 / 93.4 | PASS |
 | signoff/ratio_pair.toml | ratio_pair | 49,795 | 335 | OA1 69.4 / 69.8 / 67.1 | PASS |
 
-The planted layout fault leaves the gate of one half of OA2's input pair unconnected in layout/oa2.tcl, and
-LVS fails on it. The whole chain reads the output slice with its parallel fingers merged
-(scripts/merge_fingers.py), with every capacitor that Magic extracted.
+The whole chain reads the output slice with its parallel fingers merged (scripts/merge_fingers.py), with every
+capacitor that Magic extracted.
 
 | oa1_core | oa2 |
 |---|---|
@@ -104,11 +213,23 @@ LVS fails on it. The whole chain reads the output slice with its parallel finger
 |---|---|---|
 | ![ratio_pair](ratio_pair_layout.png) | ![tia_feedback](tia_feedback_layout.png) | ![output_slice](output_slice_layout.png) |
 
-The plots are written by scripts/plot_layout.py (`make layout-plots`).
+The layout plots are written by scripts/plot_layout.py (`make layout-plots`).
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must fail its row.
+
+| Fault | Kind | Row that catches it |
+|---|---|---|
+| One level of the steering tree with its select pair swapped | circuit | smallest code step |
+| The trim segment's strips drawn at half their width, which doubles the step | circuit, through the model | model residual |
+| One half of OA2's input pair with its gate left open in layout/oa2.tcl | layout | LVS of signoff/oa2.toml |
+| The bit-4 decision scheduled one clock early | logic | logic bench failures |
 
 ## Supply and power-down
 
-The supply bench reads the IP's own vdd pin while it calibrates. After done it draws 326.6 uA at tt (CI run of commit 604fe57), of which
+The supply bench reads the IP's own vdd pin while it calibrates. After done it draws 326.6 uA at tt, of which
 110 uA are the bridge current and the reference. With en low every block is off: the bias mirror parks its
 gates, oa1_core parks gp at vdd and gn at vss, and the comparator holds out low. The supply bench also prints
-the current with vdd final and en still low (`idd_en_low_ua`), 0.36 uA at tt in the same run.
+the current with vdd final and en still low (`idd_en_low_ua`), 0.36 uA at tt. Both figures are from the CI run
+of commit c6956d8.

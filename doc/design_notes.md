@@ -235,3 +235,9 @@ as_printed.
 stepping, because each code change flips the select lines and the steering tree. Sweeping the codes in Gray
 order, one select line per step, still needed gmin stepping at all 64 points, and took no less time. The
 model bench keeps the binary sweep and sweeps only the codes that the window can hold, three at a time.
+
+**CI over its 30-minute aim.** With the model bench in the whole-chain rows and again in the planted segment
+fault, `.ci/run` took 46.0 minutes on a fresh clone of c6956d8, against 36.2 minutes before. The model bench
+spends about 12 CPU-minutes at each corner, 7 of them in its three code sweeps, whose points each need gmin
+stepping. Sweeping only the window's codes and running the sweeps side by side keeps each model run near 3.5
+minutes of wall time, but the sweeps cannot be dropped, since they are what the model is compared with.

@@ -155,9 +155,8 @@ which changes their speed but not their levels.
 
 `make model-records` runs the model bench (`signoff sim signoff/pranull.toml model`) at tt, ss_cold and ff_hot,
 six calibrations without mismatch at tt and ff_hot (d = -1 %, 0 and +1 %) and the seven at ss_cold near code
-boundaries, and then model/records.py on the results. The tables below are that script's output from the run
-made on the model of this landing, with the chain as signed off (drawn core extracted, the rest from
-schematics). The model runs without mismatch use the systematic offsets that the bench measured; the draws add
+boundaries, and then model/records.py on the results. The tables below are that script's output from a run
+on the code of commit c6956d8, with the chain as signed off (drawn core extracted, the rest from schematics). The model runs without mismatch use the systematic offsets that the bench measured; the draws add
 the spreads from its own 30 seeds and the decision noise.
 
 Residual against d in 0.01 % steps from -1 % to +1 %, 201 imbalances at each corner. No step misses the limit.
