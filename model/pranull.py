@@ -97,16 +97,23 @@ def search(p, imbalance, offset_oa1, offset_oa2, offset_comparator, ratio, noise
     return code, level
 
 
-def draws(p, count=10000, seed=7):
-    """Imbalance and mismatch draws, and the residual that each calibrates to."""
-    rng = np.random.default_rng(seed)
-    d = rng.uniform(-0.01, 0.01, count)
+def drawn_search(p, imbalance, rng):
+    """The search at each imbalance, with offsets, ratio mismatch and decision noise drawn for each."""
+    d = np.asarray(imbalance, dtype=float)
+    count = d.size
     offset_oa1 = p.offset_oa1 + p.sigma_oa1 * rng.standard_normal(count)
     offset_oa2 = p.offset_oa2 + p.sigma_oa2 * rng.standard_normal(count)
     offset_comparator = p.offset_comparator + p.sigma_comparator * rng.standard_normal(count)
     ratio = p.sigma_ratio * rng.standard_normal(count)
     noise = p.noise * rng.standard_normal((BITS, count))
-    code, residual = search(p, d, offset_oa1, offset_oa2, offset_comparator, ratio, noise)
+    return search(p, d, offset_oa1, offset_oa2, offset_comparator, ratio, noise)
+
+
+def draws(p, count=10000, seed=7):
+    """Imbalance and mismatch draws, and the residual that each calibrates to."""
+    rng = np.random.default_rng(seed)
+    d = rng.uniform(-0.01, 0.01, count)
+    code, residual = drawn_search(p, d, rng)
     return d, code, residual
 
 

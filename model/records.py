@@ -34,13 +34,7 @@ def quiet(p, d):
 
 def spread(p, d, count, rng):
     """Residuals of `count` mismatch and noise draws at one d."""
-    d = np.full(count, d)
-    offset_oa1 = p.offset_oa1 + p.sigma_oa1 * rng.standard_normal(count)
-    offset_oa2 = p.offset_oa2 + p.sigma_oa2 * rng.standard_normal(count)
-    comparator = p.offset_comparator + p.sigma_comparator * rng.standard_normal(count)
-    ratio = p.sigma_ratio * rng.standard_normal(count)
-    noise = p.noise * rng.standard_normal((pranull.BITS, count))
-    return pranull.search(p, d, offset_oa1, offset_oa2, comparator, ratio, noise)[1]
+    return pranull.drawn_search(p, np.full(count, d), rng)[1]
 
 
 def fine_residual(p, rng, per_step=2000):
