@@ -140,7 +140,8 @@ bench switches on with its own seeds (101 to 130).
 The search runs in Python as the logic runs it, over 10,000 draws with d uniform in -1 % to +1 % (seed 7).
 Each draw takes offsets and the R01/R02 ratio from the spreads, and each decision sees the comparator's
 offset, fresh decision noise, the kickback, and the share of the last step still settling (or the start-up
-error at the first decision).
+error at the first decision). The table gives the parameters that the model bench printed in the CI run of
+commit c6956d8.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -173,7 +174,8 @@ d in 0.01 % steps, the full linearity and the yield over 100,000 draws).
 ## Loops and noise
 
 Each loop is broken at its op-amp's input with the other loop closed, at the d = 0 null. At tt OA1 crosses
-over at 871 kHz with 66.0 degrees of margin and OA2 at 656 kHz with 92.9 degrees. The worst margins are at
+over at 871 kHz with 66.0 degrees of margin and OA2 at 656 kHz with 92.9 degrees (stability bench at tt, run
+by `make plots` on the circuits of commit cd0220d). The worst margins are at
 ff_hot (table above).
 
 ![Loop gain and phase of OA1 and OA2 at tt](loop_gain.png)
