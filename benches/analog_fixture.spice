@@ -42,3 +42,9 @@ cc2 code2 0 10p
 cc3 code3 0 10p
 cc4 code4 0 10p
 cc5 code5 0 10p
+
+* half-step controls low: no shift
+vshift_up shift_up_src 0 0
+rshift_up shift_up_src shift_up 100
+vshift_down shift_down_src 0 0
+rshift_down shift_down_src shift_down 100

@@ -18,7 +18,7 @@ Pranull loop stability, each loop broken at its op-amp input
 .include build/xschem/comparator.spice
 
 xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
-+ sense_a plus_b minus_b pranull_loops
++ sense_a plus_b minus_b shift_up shift_down pranull_loops
 
 * OA1 break at its inverting input
 lbreak_a arm_a sense_a 1n

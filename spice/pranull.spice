@@ -7,7 +7,7 @@
 
 * Analog core
 xanalog vdd vss vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
-+ pranull_analog
++ vss vss pranull_analog
 
 * Buffer the logic inputs
 xbuffer_clk clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_1

@@ -8,10 +8,10 @@
 
 * Every analog block with the loop inputs brought out, so the stability bench can break them
 .subckt pranull_loops vdd vss vmid iref en clk bridge arm_a arm_b vout
-+ code0 code1 code2 code3 code4 code5 comp oa1_sense oa2_plus oa2_minus
++ code0 code1 code2 code3 code4 code5 comp oa1_sense oa2_plus oa2_minus shift_up shift_down
 
 * bias
-xbias vdd vss en iref bridge ib_oa1 ib_oa2 ib_cmp bias_mirror
+xbias vdd vss en iref bridge ib_oa1 ib_oa2 ib_cmp shift_up shift_down arm_a arm_b vmid bias_mirror
 
 * code buffers: kit inverters make both select polarities
 xinvb0 code0 vss vss vdd vdd selb0 sky130_fd_sc_hd__inv_2
@@ -76,7 +76,7 @@ xloads vss arm_a arm_b vout gp gn vmid wire_loads
 .ends pranull_loops
 
 .subckt pranull_analog vdd vss vmid iref en clk bridge arm_a arm_b vout
-+ code0 code1 code2 code3 code4 code5 comp
++ code0 code1 code2 code3 code4 code5 comp shift_up shift_down
 xloops vdd vss vmid iref en clk bridge arm_a arm_b vout
-+ code0 code1 code2 code3 code4 code5 comp arm_a arm_a arm_b pranull_loops
++ code0 code1 code2 code3 code4 code5 comp arm_a arm_a arm_b shift_up shift_down pranull_loops
 .ends pranull_analog

@@ -12,6 +12,11 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=bridge}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=ib_oa1}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=ib_oa2}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=ib_cmp}
+C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=shift_up}
+C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=shift_down}
+C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=arm_a}
+C {devices/iopin.sym} -400 -70 0 0 {name=p12 lab=arm_b}
+C {devices/iopin.sym} -400 -40 0 0 {name=p13 lab=dump}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}

@@ -8,7 +8,9 @@ bsink iref 0 i = 10u*tanh(max(v(iref), 0)/0.07)
 varms arms 0 {vdd/2}
 ra bridge arms 4k
 rb bridge arms 4k
-xmirror vdd 0 en iref bridge ib_oa1 ib_oa2 ib_cmp bias_mirror
+* no half-step shift: its source dumps into the arms at mid-rail
+xmirror vdd 0 en iref bridge ib_oa1 ib_oa2 ib_cmp
++ 0 0 arms arms arms bias_mirror
 xload_oa1 ib_oa1 ib_oa1 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1
 xload_oa2 ib_oa2 ib_oa2 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1

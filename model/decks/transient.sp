@@ -42,7 +42,14 @@ cc3 code3 0 10p
 cc4 code4 0 10p
 cc5 code5 0 10p
 
-xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp pranull_analog
+* half-step controls low: no shift
+vshift_up shift_up_src 0 0
+rshift_up shift_up_src shift_up 100
+vshift_down shift_down_src 0 0
+rshift_down shift_down_src shift_down 100
+
+xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
++ shift_up shift_down pranull_analog
 
 .control
 set num_threads=1
