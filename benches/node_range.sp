@@ -2,6 +2,8 @@ Pranull node A and node B range during calibration
 .param imbalance=0
 * calibrate (mode 1) as in calibrate.sp
 .param pin_mode=1 pin_code=0
+* hold and idle stay low
+.param hold_on=1 hold_off=2 idle_on=1 idle_off=2
 .include benches/top_fixture.spice
 
 * sensor bridge, arm A low by the imbalance

@@ -2,6 +2,8 @@ Pranull start-up with code 32 on the pins
 .param imbalance=0
 * apply code_in (mode 0) with code 32, the search's first trial
 .param pin_mode=0 pin_code=32
+* hold and idle stay low
+.param hold_on=1 hold_off=2 idle_on=1 idle_off=2
 .include benches/top_fixture.spice
 
 * sensor bridge, arm A low by the imbalance

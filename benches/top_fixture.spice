@@ -2,7 +2,7 @@
 
 * vdd ramps from zero over 5 us and en rises at 7 us once vdd is final. The 1 MHz clock runs from the
 * start with its swing following the supply, so its first rising edge after en comes 0.3 us later.
-* Decks set pin_mode and pin_code, and add the sensor arms and the analyses.
+* Decks set pin_mode and pin_code, the hold and idle times, and add the sensor arms and the analyses.
 .include spice/pranull.spice
 
 * supply ramp, and a zero-volt source that reads the IP's own vdd pin
@@ -40,5 +40,12 @@ rcin3 code_src3 code_in3 100
 rcin4 code_src4 code_in4 100
 rcin5 code_src5 code_in5 100
 
+* hold and idle pins, high from the deck's .param hold_on to hold_off and idle_on to idle_off
+* They only change once vdd is final, so plain sources at the final supply serve.
+vhold hold_src 0 pwl(0 0 {hold_on} 0 {hold_on + 2n} {vdd} {hold_off} {vdd} {hold_off + 2n} 0)
+rhold hold_src hold 100
+vidle idle_src 0 pwl(0 0 {idle_on} 0 {idle_on + 2n} {vdd} {idle_off} {vdd} {idle_off + 2n} 0)
+ridle idle_src idle 100
+
 xdut vdd 0 vmid iref en clk mode code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
-+ bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 done pranull
++ bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 done hold idle fault pranull

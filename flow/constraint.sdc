@@ -23,7 +23,7 @@ set_timing_derate -late -net_delay 1.05
 # Budget the ports
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set data_inputs [get_ports {mode comp code_in[*]}]
+set data_inputs [get_ports {mode hold idle comp code_in[*]}]
 set_input_delay {*}$outside -max $io_budget $data_inputs
 set_input_delay {*}$outside -min 0 $data_inputs
 set_output_delay {*}$outside -max $io_budget [all_outputs]

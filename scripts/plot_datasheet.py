@@ -132,7 +132,7 @@ def plot_sweep(folders, target):
 
 
 def plot_calibration(source, target):
-    time, (vout, vmid, done, *bits) = read_columns(source, 9)
+    time, (vout, vmid, done, _fault, *bits) = read_columns(source, 10)
     supply = max(done)
     code = [sum((bit[n] > supply / 2) << k for k, bit in enumerate(bits)) for n in range(len(time))]
     microseconds = [1e6 * t for t in time]
