@@ -24,14 +24,6 @@ def load(folder):
     return pranull.Parameters(**values)
 
 
-def quiet(p, d):
-    """Residual at each d with the systematic offsets and no mismatch or noise."""
-    d = np.asarray(d, dtype=float)
-    zero = np.zeros_like(d)
-    noise = np.zeros((pranull.BITS, d.size))
-    return pranull.search(p, d, zero + p.offset_oa1, zero + p.offset_oa2, p.offset_comparator, zero, noise)
-
-
 def spread(p, d, count, rng):
     """Residuals of `count` mismatch and noise draws at one d."""
     return pranull.drawn_search(p, np.full(count, d), rng)[1]
@@ -40,14 +32,14 @@ def spread(p, d, count, rng):
 def fine_residual(p, rng, per_step=2000):
     """Residual against d in 0.01 % steps, without mismatch and as the 99.73rd percentile of draws."""
     steps = np.round(np.arange(-100, 101) * 1e-4, 6)
-    _, nominal = quiet(p, steps)
+    _, nominal = pranull.nominal(p, steps)
     percentile = np.array([pranull.percentile_3sigma(spread(p, d, per_step, rng)) for d in steps])
     return steps, nominal, percentile
 
 
 def nonlinearity(p):
     """Largest distance from the endpoint line over d = -2 % to +2 % at the d = 0 null code, share of span."""
-    code, _ = quiet(p, np.array([0.0]))
+    code, _ = pranull.nominal(p, np.array([0.0]))
     d = np.linspace(-0.02, 0.02, 401)
     vout = pranull.output(p, np.full(d.size, code[0]), d)
     line = vout[0] + (vout[-1] - vout[0]) * (d - d[0]) / (d[-1] - d[0])
@@ -128,7 +120,7 @@ def main():
                 print(f"| {corner} | {100 * d:+.2f} % | {sample} | {code}, {measured:.2f} | no model run | |")
                 continue
             p = models[corner]
-            predicted, nominal = quiet(p, np.array([d]))
+            predicted, nominal = pranull.nominal(p, np.array([d]))
             low, high = np.percentile(spread(p, d, 2000, rng), [0.135, 99.865])
             print(f"| {corner} | {100 * d:+.2f} % | {sample} | {code}, {measured:.2f} | {predicted[0]},"
                   f" {1000 * nominal[0]:.2f} | {1000 * low:.2f} to {1000 * high:.2f} |")

@@ -46,8 +46,8 @@ xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code
 
 .control
 set num_threads=1
-* the calibrate bench's solver settings
-option reltol=3e-3 klu
+* Kickback, start-up and settling are fractions of a millivolt, which reltol 3e-3 does not resolve.
+option reltol=1e-4 klu
 save v(vout) v(vmid) v(en) v(clk)
 tran 20n 26.6u
 let supply = v(en)[length(v(en)) - 1]
@@ -55,13 +55,18 @@ let half = supply/2
 let offset = v(vout) - v(vmid)
 meas tran t_en when v(en)=half rise=1
 
-* decisions fall on rising edges 10 and 15; edges 18 to 20 see the settled code 16
+* decisions fall on rising edges 10 and 15; edges 11 and 13 come 0.5 and 2.5 us after the step, as re-zero
+* decisions do after a shift change and after a move; edges 18 to 20 see the settled code 16
 meas tran t_edge10 when v(clk)=half rise=10 td=$&t_en
+meas tran t_edge11 when v(clk)=half rise=11 td=$&t_en
+meas tran t_edge13 when v(clk)=half rise=13 td=$&t_en
 meas tran t_edge15 when v(clk)=half rise=15 td=$&t_en
 meas tran t_edge18 when v(clk)=half rise=18 td=$&t_en
 meas tran t_edge19 when v(clk)=half rise=19 td=$&t_en
 meas tran t_edge20 when v(clk)=half rise=20 td=$&t_en
 meas tran edge10 find offset at=$&t_edge10
+meas tran edge11 find offset at=$&t_edge11
+meas tran edge13 find offset at=$&t_edge13
 meas tran edge15 find offset at=$&t_edge15
 meas tran edge18 find offset at=$&t_edge18
 meas tran edge19 find offset at=$&t_edge19
@@ -72,11 +77,15 @@ let target = before_step + 0.632*(settled - before_step)
 meas tran t63 when offset=target fall=1 from=16.8u
 
 let edge10_mv = 1000*edge10
+let edge11_mv = 1000*edge11
+let edge13_mv = 1000*edge13
 let edge15_mv = 1000*edge15
 let edges_mv = 1000*(edge18 + edge19 + edge20)/3
 let tau_us = 1e6*(t63 - 16.8u)
 let before_mv = 1000*before_step
 echo "edge10_mv = $&edge10_mv"
+echo "edge11_mv = $&edge11_mv"
+echo "edge13_mv = $&edge13_mv"
 echo "edge15_mv = $&edge15_mv"
 echo "edges_settled_mv = $&edges_mv"
 echo "tau_us = $&tau_us"
