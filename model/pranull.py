@@ -202,7 +202,7 @@ def rezero(p, code, before, after, checks, noise, part=None):
 def check_times(start, codes):
     """End of each check in us from the step: 2 us a check, and 2 us more after each move."""
     codes = np.asarray(codes)
-    previous = np.concatenate([np.asarray(start)[None] + 0 * codes[:1], codes[:-1]])
+    previous = np.concatenate([np.broadcast_to(start, codes.shape[1:])[None], codes[:-1]])
     moves = (codes != previous).astype(int)
     earlier = np.cumsum(moves, axis=0) - moves
     count = np.arange(1, len(codes) + 1).reshape((-1,) + (1,) * (codes.ndim - 1))

@@ -71,8 +71,8 @@ make calibrate
 It prints the final code (`final_code`), the residual output offset read 5 us after `done`
 (`residual_mv`, with its sign in `residual_signed_mv`) and the time from `en` to `done` (`cal_time_us`).
 
-Run the model at typical, which prints each of its parameters, the agreement with a transistor code sweep and
-the predicted residual:
+Run the model at typical, which prints each of its parameters, the agreement with a transistor code sweep, the
+predicted residual of the rounding search, and the re-zero and fault figures:
 
 ```
 signoff sim signoff/pranull.toml model --corner tt

@@ -171,6 +171,45 @@ The model ends on the same code as the whole chain in every calibration without 
 it, with residuals within 0.14 mV (Pranull recorded runs, Model records, which also give the residual against
 d in 0.01 % steps, the full linearity and the yield over 100,000 draws).
 
+### Rounding, end check and re-zero
+
+The model also carries the modes that the logic gains with the half-step source, a copy Ih of the
+reference. During every decision of the search the output is moved down by s_down = RF Ih (Ih into node B),
+so the search keeps the last code whose output lies below +s_down, and the residual, read 5 us after done
+without the shift, lies within about half a step of vmid. A search that ends on code 0 makes one more
+decision at edge 40 with the shift down and raises fault when it sees the output above. On code 63 the shift
+is up, s_up = RF alpha(k) Ih with Ih into node A, and fault rises when the output is seen below.
+
+While idle, each check is two decisions on consecutive edges, the first with the shift down and the second
+with it up. Both seen above ask for one step down, both seen below for one step up. The code moves when two
+checks in a row ask for the same step, the count restarts after each move, and the check after a move starts
+2 us late, so a check takes 2 us and a move two checks and 2 us. A step asked past code 0 or 63 is not made
+and raises fault. Every decision sees fresh decision noise, the comparator's offset and the kickback.
+
+Until pranull_analog has its shift pins, the bench takes both shifts as 0.535 of the measured step and prints
+a note that says so. model/decks/shift.sp then measures them from operating points at the code nearest the
+d = 0 null. The shifts are taken as settled 0.5 us after a change. A code step still rings at that time
+(43.5 % of it left at tt), but the ringing comes from the slice handover, which a shift current does not go
+through. The agreement with the ideal law is the same sweep error with the offsets and OA2's gain error
+removed and alpha replaced by the straight line that fits the measured string best.
+
+| Figure | tt |
+|---|---|
+| Residual, 99.73rd percentile of 10,000 draws (mV) | 11.13 |
+| Residual, mean and largest (mV) | 0.40, 14.56 |
+| Draws within 12 mV (%) | 99.87 |
+| Agreement with the transistor sweeps, and with the ideal law (mV) | 0.11, 4.60 |
+| Code changes per still check, 10,000 parts and 200 checks each | 0.022 |
+| Parts whose code changed during the still checks (%) | 40.3 |
+| Step of d from 0 to +0.2 % without mismatch or noise: codes, checks, time | 4, 8, 22 us |
+| Parts that reached the new code within 40 us with noise (%), and the longest time | 99.48, 72 us |
+| Fault with d within +/-1 %, with the null inside the range, and a step or more beyond an end (%) | 0, 0, 100 |
+
+The figures are from `signoff sim signoff/pranull.toml model --corner tt` on the modelmodes branch, with both
+shifts at 0.535 of the step. Note that the re-zero moves the code of about 40 % of still parts at least once
+in 200 checks: the window is only 0.07 steps wider than a step, against 1.8 mV rms of noise at each decision.
+Without decision noise the share is 0.13 %.
+
 ## Loops and noise
 
 Each loop is broken at its op-amp's input with the other loop closed, at the d = 0 null. At tt OA1 crosses
