@@ -214,6 +214,31 @@ def plot_noise(folder, target):
     save(figure, target)
 
 
+def plot_rezero(source, target, step_us=64.0):
+    time, (vout, vmid, idle, *bits) = read_columns(source, 9)
+    supply = max(idle)
+    code = [sum((bit[n] > supply / 2) << k for k, bit in enumerate(bits)) for n in range(len(time))]
+    microseconds = [1e6 * t for t in time]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    top.plot(microseconds, [1000 * (a - b) for a, b in zip(vout, vmid)], linewidth=0.8)
+    top.axvline(step_us, color="tab:red", linewidth=0.8, linestyle="--", label="d steps from 0 to +0.2 %")
+    top.axvline(step_us + 40, color="tab:green", linewidth=0.8, linestyle=":", label="residual read")
+    top.set_ylim(-40, 80)
+    top.set_ylabel("vout - vmid (mV)")
+    top.set_title("Re-zero while idle, tt")
+    top.grid(True, linewidth=0.3)
+    top.legend(fontsize=7, loc="upper right")
+    bottom.step(microseconds, code, where="post", label="code")
+    bottom.plot(microseconds, [10 + 10 * value / supply for value in idle], label="idle (scaled)")
+    bottom.set_xlim(35, microseconds[-1])
+    bottom.set_ylim(0, 40)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("code")
+    bottom.grid(True, linewidth=0.3)
+    bottom.legend(fontsize=7, loc="lower right")
+    save(figure, target)
+
+
 def plot_residual(model_folder, calibrate_folder, target):
     imbalance, residual = read_draws(pathlib.Path(model_folder) / "residual_draws.csv")
     runs = read_calibrate_runs(calibrate_folder)
@@ -264,6 +289,8 @@ def main():
     residual = plots.add_parser("residual", help="residual_distribution.png")
     residual.add_argument("model", help="model run folder, with residual_draws.csv")
     residual.add_argument("calibrate", help="folder that holds one folder per calibrate run")
+    rezero = plots.add_parser("rezero", help="rezero.png")
+    rezero.add_argument("source", help="idle.txt written by the idle bench")
     arguments = parser.parse_args()
 
     out = pathlib.Path(arguments.out)
@@ -276,6 +303,8 @@ def main():
             plot_loop_gain(arguments.folder, out / "loop_gain.png")
         elif arguments.plot == "noise":
             plot_noise(arguments.folder, out / "noise_density.png")
+        elif arguments.plot == "rezero":
+            plot_rezero(arguments.source, out / "rezero.png")
         else:
             plot_residual(arguments.model, arguments.calibrate, out / "residual_distribution.png")
     except (OSError, ValueError) as error:
