@@ -324,7 +324,8 @@ def follow(p, count=10000, checks=FOLLOW_CHECKS, seed=23):
     index = int(first_reached(codes, target[0]))
     if index < 0:
         raise RunError(f"the re-zero did not reach code {target[0]} in {checks} checks")
-    quiet = (index + 1, float(pranull.check_times(start[0], codes)[index]), int(target[0] - start[0]))
+    landed = pranull.check_times(start[0], codes)[index] + pranull.LAND_US
+    quiet = (index + 1, float(landed), int(target[0] - start[0]))
 
     rng = np.random.default_rng(seed)
     part = pranull.mismatch(p, count, rng)
@@ -334,7 +335,7 @@ def follow(p, count=10000, checks=FOLLOW_CHECKS, seed=23):
     noise = p.noise * rng.standard_normal((checks, 2, count))
     codes, _ = pranull.rezero(p, start, zero, zero + FOLLOW_STEP, checks, noise, part)
     index = first_reached(codes, target)
-    times = pranull.check_times(start, codes)[np.maximum(index, 0), np.arange(count)]
+    times = pranull.check_times(start, codes)[np.maximum(index, 0), np.arange(count)] + pranull.LAND_US
     reached = index >= 0
     within = reached & (times <= FOLLOW_LIMIT_US)
     largest = float(np.max(times[reached])) if np.any(reached) else math.inf

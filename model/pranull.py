@@ -11,7 +11,8 @@ WINDOW_V = 0.5
 LIMIT_V = 0.025
 IMBALANCE = 0.01
 CHECK_US = 2
-MOVE_US = 2
+MOVE_US = 4
+LAND_US = 2
 
 
 @dataclass
@@ -193,14 +194,15 @@ def rezero(p, code, before, after, checks, noise, part=None):
         code = np.where(moved, target, code)
         asked = np.where(due, 0, ask)
 
-        # a move delays the next check by 2 us, so its first decision sees the move settle for 2.5 us
+        # a move lands 2 us after its check and delays the next check by 4 us in all, so the first decision
+        # after it sees the move settle for 2.5 us
         share = np.where(moved, p.settle_move, p.settle_shift)
         codes.append(code)
     return np.array(codes), fault
 
 
 def check_times(start, codes):
-    """End of each check in us from the step: 2 us a check, and 2 us more after each move."""
+    """End of each check in us from the step: 2 us a check, and 4 us more after each move."""
     codes = np.asarray(codes)
     previous = np.concatenate([np.broadcast_to(start, codes.shape[1:])[None], codes[:-1]])
     moves = (codes != previous).astype(int)

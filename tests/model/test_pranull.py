@@ -231,7 +231,7 @@ class Rezero(unittest.TestCase):
         print(f"re-zero: codes {codes.tolist()}, ends of checks {times.tolist()} us")
         self.assertEqual(int(target[0]), 28)
         self.assertEqual(codes.tolist(), [32, 31, 31, 30, 30, 29, 29, 28, 28, 28, 28, 28])
-        self.assertEqual(times.tolist(), [2, 4, 8, 10, 14, 16, 20, 22, 26, 28, 30, 32])
+        self.assertEqual(times.tolist(), [2, 4, 10, 12, 18, 20, 26, 28, 34, 36, 38, 40])
         self.assertEqual(int(bench.first_reached(codes, 28)), 7)
         self.assertFalse(bool(fault))
 
@@ -402,9 +402,9 @@ class Figures(unittest.TestCase):
         self.assertGreater(pranull.percentile_3sigma(-np.arange(10000.0)), 9970)
 
     def test_check_times(self):
-        print("check times: 2 us a check and 2 us after each move, per part")
+        print("check times: 2 us a check and 4 us after each move, per part")
         codes = np.array([[5, 7], [4, 7], [4, 7], [3, 8]])
-        np.testing.assert_array_equal(pranull.check_times(np.array([5, 7]), codes), [[2, 2], [4, 4], [8, 6], [10, 8]])
+        np.testing.assert_array_equal(pranull.check_times(np.array([5, 7]), codes), [[2, 2], [4, 4], [10, 6], [12, 8]])
 
 
 class SimulationResults(unittest.TestCase):
@@ -557,11 +557,11 @@ class Derivations(unittest.TestCase):
 class BenchFigures(unittest.TestCase):
     def test_quiet_part(self):
         p = rounding()
-        print("bench figures: a quiet ideal part is still, follows in 8 checks and 22 us, and faults only beyond")
+        print("bench figures: a quiet ideal part is still, follows in 8 checks and 30 us, and faults only beyond")
         self.assertEqual(bench.still_checks(p, count=200, checks=50), (0.0, 0.0))
         quiet, within, never, largest = bench.follow(p, count=200)
-        self.assertEqual(quiet, (8, 22.0, -4))
-        self.assertEqual((within, never, largest), (1.0, 0.0, 22.0))
+        self.assertEqual(quiet, (8, 30.0, -4))
+        self.assertEqual((within, never, largest), (1.0, 0.0, 30.0))
         self.assertEqual(bench.fault_rates(p, count=2000), (0.0, 0.0, 1.0))
 
     def test_noisy_part_dithers(self):
