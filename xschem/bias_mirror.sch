@@ -145,3 +145,118 @@ T {cascode, same unit as the input cascode} 510 440 0 0 0.2 0.2 {}
 T {cascode, same unit as the input cascode} 1410 440 0 0 0.2 0.2 {}
 T {cascode, same unit as the input cascode} 510 640 0 0 0.2 0.2 {}
 T {cascode bias sink, copy of the 2/2 mirror} 60 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MHC[15:0] W=10 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l85 lab=vdd,half_copy[14:0]}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l86 lab=pg}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l87 lab=half_copy[14:0],half_ngate}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l88 lab=vdd}
+T {half-step copy: 16 x 6 mirror units in series, 1.5 uA; 960 um2 for 0.45 % of Ih} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1200 0 0 {name=MHND[5:0] W=0.6 L=19 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 1170 0 0 {name=l89 lab=half_ndiode,half_nd[4:0]}
+C {devices/lab_pin.sym} 430 1200 0 0 {name=l90 lab=half_ngate}
+C {devices/lab_pin.sym} 470 1230 0 0 {name=l91 lab=half_nd[4:0],vss}
+C {devices/lab_pin.sym} 470 1200 0 0 {name=l92 lab=vss}
+T {NMOS diode: 7 sink units, exact 7:1} 510 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MHNS[5:0] W=0.6 L=19 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l93 lab=half_nsink,half_ns[4:0]}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l94 lab=half_ngate}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l95 lab=half_ns[4:0],vss}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l96 lab=vss}
+T {sink unit, 216 nA: 68 um2 at Vov 0.5 V, 0.25 % of Ih with the diode} 960 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1200 0 0 {name=MHCD W=4 L=1 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1170 0 0 {name=l97 lab=half_ngate}
+C {devices/lab_pin.sym} 1330 1200 0 0 {name=l98 lab=half_ngate}
+C {devices/lab_pin.sym} 1370 1230 0 0 {name=l99 lab=half_ndiode}
+C {devices/lab_pin.sym} 1370 1200 0 0 {name=l100 lab=vss}
+T {self-cascode: both stacks see the same drain voltage} 1410 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MHCS W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l101 lab=half_pdrain}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l102 lab=half_ngate}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l103 lab=half_nsink}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l104 lab=vss}
+T {sink cascode, one unit of the diode's} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 1400 0 0 {name=MHPD[4:0] W=0.42 L=18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 1370 0 0 {name=l105 lab=vdd,half_pd[3:0]}
+C {devices/lab_pin.sym} 430 1400 0 0 {name=l106 lab=half_pgate}
+C {devices/lab_pin.sym} 470 1430 0 0 {name=l107 lab=half_pd[3:0],half_pdrain}
+C {devices/lab_pin.sym} 470 1400 0 0 {name=l108 lab=vdd}
+T {PMOS diode side: 8 output units, exact 8:1} 510 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=MHPO[4:0] W=0.42 L=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1370 0 0 {name=l109 lab=vdd,half_po[3:0]}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l110 lab=half_pgate}
+C {devices/lab_pin.sym} 920 1430 0 0 {name=l111 lab=half_po[3:0],half_out}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l112 lab=vdd}
+T {Ih output: 38 um2 at Vov 0.4 V for 0.45 %; more area starts slower} 960 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1400 0 0 {name=MHF W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1370 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1330 1400 0 0 {name=l114 lab=half_pdrain}
+C {devices/lab_pin.sym} 1370 1430 0 0 {name=l115 lab=half_pgate}
+C {devices/lab_pin.sym} 1370 1400 0 0 {name=l116 lab=vss}
+T {follower: PMOS gates 0.5 V below the sink, room for Vov 0.4 V at ss_cold} 1410 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MHFB W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l117 lab=half_pgate}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l118 lab=half_ngate}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l120 lab=vss}
+T {follower bias, 2 uA: slews the PMOS gates in about 1 us} 60 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1600 0 0 {name=MHCC W=10 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 1570 0 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 430 1600 0 0 {name=l122 lab=half_pdrain}
+C {devices/lab_pin.sym} 470 1630 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 470 1600 0 0 {name=l124 lab=vss}
+T {1 pF on the sink drain: 60 deg margin in the follower loop} 510 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MPD4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l125 lab=half_ngate}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l126 lab=enb}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l128 lab=vss}
+T {power-down: half-step NMOS gates to vss} 960 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 1600 0 0 {name=MPD5 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1570 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1330 1600 0 0 {name=l130 lab=en}
+C {devices/lab_pin.sym} 1370 1630 0 0 {name=l131 lab=half_pgate}
+C {devices/lab_pin.sym} 1370 1600 0 0 {name=l132 lab=vdd}
+T {power-down: half-step PMOS gates to vdd} 1410 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MNRP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l134 lab=shift_up}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l135 lab=nor_mid}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l136 lab=vdd}
+T {NOR of the shift controls, minimum} 60 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 1800 0 0 {name=MNRP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 1770 0 0 {name=l137 lab=nor_mid}
+C {devices/lab_pin.sym} 430 1800 0 0 {name=l138 lab=shift_down}
+C {devices/lab_pin.sym} 470 1830 0 0 {name=l139 lab=shift_none}
+C {devices/lab_pin.sym} 470 1800 0 0 {name=l140 lab=vdd}
+T {NOR, series pull-up} 510 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MNRN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1770 0 0 {name=l141 lab=shift_none}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l142 lab=shift_up}
+C {devices/lab_pin.sym} 920 1830 0 0 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l144 lab=vss}
+T {NOR pull-down, minimum} 960 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1800 0 0 {name=MNRN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1770 0 0 {name=l145 lab=shift_none}
+C {devices/lab_pin.sym} 1330 1800 0 0 {name=l146 lab=shift_down}
+C {devices/lab_pin.sym} 1370 1830 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1370 1800 0 0 {name=l148 lab=vss}
+T {NOR pull-down, minimum} 1410 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MSWB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l149 lab=half_out}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l150 lab=shift_down}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l151 lab=arm_b}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l152 lab=vss}
+T {switch to node B: lvt passes Ih up to 0.95 V at ss_cold, about 1 fC per edge} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 2000 0 0 {name=MSWA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 1970 0 0 {name=l153 lab=half_out}
+C {devices/lab_pin.sym} 430 2000 0 0 {name=l154 lab=shift_up}
+C {devices/lab_pin.sym} 470 2030 0 0 {name=l155 lab=arm_a}
+C {devices/lab_pin.sym} 470 2000 0 0 {name=l156 lab=vss}
+T {switch to node A, same as node B's} 510 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2000 0 0 {name=MSWD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l157 lab=half_out}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l158 lab=shift_none}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l159 lab=dump}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l160 lab=vss}
+T {switch to the dump, same as node B's} 960 2040 0 0 0.2 0.2 {}
+T {Half-step source: Ih = I0/3680, steered to node B, node A or the dump} -400 1100 0 0 0.3 0.3 {}
