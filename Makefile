@@ -78,7 +78,7 @@ test: model-check signoff
 
 # Calibrate once at typical with the sensor 0.5 % out of balance.
 calibrate: all
-	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005 --at arm_a_scale=1
 
 # Recorded runs outside the rows.
 step: all
@@ -95,14 +95,14 @@ plots: all
 	$(PLOT) sweep $(PLOTS)/sweep/spec/sweep/tt $(PLOTS)/sweep/spec/sweep/ss_cold \
 	  $(PLOTS)/sweep/spec/sweep/ff_hot
 	@echo "plots: calibration transient at tt, d = 0.5 %"
-	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005 --out $(PLOTS)/calibration
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005 --at arm_a_scale=1 --out $(PLOTS)/calibration
 	$(PLOT) calibration $(PLOTS)/calibration/spec/calibrate/tt_imbalance_0.005/calibrate.txt
 	@echo "plots: loop gain and output noise at tt"
 	signoff sim signoff/pranull.toml stability noise --corner tt -j 2 --out $(PLOTS)/small_signal
 	$(PLOT) loop-gain $(PLOTS)/small_signal/spec/stability/tt
 	$(PLOT) noise $(PLOTS)/small_signal/spec/noise/tt
 	@echo "plots: calibrate at tt, 5 samples, d = -1 %, 0 and +1 %"
-	signoff sim signoff/pranull.toml calibrate --corner tt --samples 5 --at imbalance=-0.01,0.0,0.01 -j 3 \
+	signoff sim signoff/pranull.toml calibrate --corner tt --samples 5 --at imbalance=-0.01,0.0,0.01 --at arm_a_scale=1 -j 3 \
 	  --out $(PLOTS)/calibrate
 	@echo "plots: model draws at tt and their residual histogram"
 	signoff sim signoff/pranull.toml model --corner tt --out $(PLOTS)/model
@@ -125,7 +125,7 @@ records: all
 	signoff sim benches/records.toml node_range --corner ss_cold --at imbalance=-0.01,0.0,0.007,0.01 -j 2 --out $(RECORDS)/node_range
 	signoff sim benches/records.toml oa1_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
 	signoff sim benches/records.toml step --corner ss_cold --out $(RECORDS)/step_ss_cold
-	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
+	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) --at arm_a_scale=1 -j 3 \
 	  --out $(RECORDS)/calibrate_ss_cold
 	signoff sim benches/records.toml end_codes --corner tt,ff_hot --at imbalance=-0.01,0.0,0.01 -j 3 --out $(RECORDS)/end_codes
 
@@ -133,9 +133,9 @@ records: all
 # model beside calibrations without mismatch at the same d.
 model-records: all
 	signoff sim signoff/pranull.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/model
-	signoff sim signoff/pranull.toml calibrate --corner tt,ff_hot --samples 0 --at imbalance=-0.01,0.0,0.01 -j 3 \
+	signoff sim signoff/pranull.toml calibrate --corner tt,ff_hot --samples 0 --at imbalance=-0.01,0.0,0.01 --at arm_a_scale=1 -j 3 \
 	  --out $(RECORDS)/calibrate_ends
-	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
+	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) --at arm_a_scale=1 -j 3 \
 	  --out $(RECORDS)/calibrate_ss_cold
 	python3 -m model.records $(foreach corner,tt ss_cold ff_hot,$(RECORDS)/model/spec/model/$(corner)) \
 	  --calibrate $(RECORDS)/calibrate_ends $(RECORDS)/calibrate_ss_cold > $(RECORDS)/model_records.md

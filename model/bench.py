@@ -30,12 +30,15 @@ FAILURE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep t
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
 # re-zero and fault draws
-SHIFT_STEPS = 0.535
 STILL_CHECKS = 200
 FOLLOW_STEP = 0.002
 FOLLOW_CHECKS = 40
 FOLLOW_LIMIT_US = 40
 END_SPAN = 0.02
+
+# half-step shifts at the null code
+SHIFT = ROOT / "benches" / "shift.sp"
+SHIFT_LINE = ".param code=31 imbalance=0\n"
 
 # pairing with transistor calibrations
 PAIRING_CORNER = "tt"
@@ -187,11 +190,8 @@ def read_log(folder, name):
     return path.read_text(errors="replace")
 
 
-def derive(folder, corner, kelvin, seeds=SEEDS, shifts=None):
-    """Model parameters from the block runs in a bench folder, and the figures printed beside them.
-
-    Without measured shifts (RF Ih down and up, in volts) both are taken as 0.535 of the measured step.
-    """
+def derive(folder, corner, kelvin, seeds=SEEDS):
+    """Model parameters from the block runs in a bench folder, and the figures printed beside them."""
     folder = pathlib.Path(folder)
     taps = range(pranull.CODES)
 
@@ -225,8 +225,13 @@ def derive(folder, corner, kelvin, seeds=SEEDS, shifts=None):
         for block in ("oa1", "oa2", "comparator"):
             spreads[block] += figures(read_log(folder, f"seed{seed}/{block}"), ["offset_mv"], f"seed {seed} {block}")
 
-    # shifts, until measured a share of the step
-    shift_down, shift_up = shifts or (SHIFT_STEPS * step, SHIFT_STEPS * step)
+    # shifts at the null code, the UP shift referred to alpha = 1
+    shift_code, down_mv, up_mv = figures(read_log(folder, "shift"), ["shift_code", "shift_down_mv", "shift_up_mv"],
+                                         "shift")
+    if shift_code != round(shift_code) or not 0 <= shift_code < pranull.CODES:
+        raise RunError(f"shift: code {shift_code} is not a code")
+    shift_down = down_mv * 1e-3
+    shift_up = up_mv * 1e-3 / alpha[round(shift_code)]
 
     def left(edge_mv):
         return (edge_mv - edges_mv) / (before_mv - edges_mv)
@@ -284,15 +289,13 @@ def null_code(alpha, scale_v):
     return int(np.argmin(np.abs(scale_v * (alpha - 1))))
 
 
-def measured_shifts(runner, alpha, scale_v):
-    """Both shifts from operating points at the d = 0 null code, the UP shift referred to alpha = 1.
-
-    This needs pranull_analog with its shift_up and shift_down pins.
-    """
+def shift_run(runner, alpha, scale_v):
+    """Operating points of both shifts at the d = 0 null code."""
+    text = SHIFT.read_text()
+    if text.count(SHIFT_LINE) != 1:
+        raise RunError(f"{SHIFT}: no single '{SHIFT_LINE.strip()}' to set")
     code = null_code(alpha, scale_v)
-    _, log = runner.run("shift", DECKS / "shift.sp", replace={"@CODE@": str(code)})
-    down_mv, up_mv, neither_mv = figures(log, ["down_mv", "up_mv", "neither_mv"], "shift")
-    return (neither_mv - down_mv) * 1e-3, (up_mv - neither_mv) * 1e-3 / alpha[code]
+    return runner.run("shift", SHIFT, replace={SHIFT_LINE: f".param code={code} imbalance=0\n"})
 
 
 def still_checks(p, count=10000, checks=STILL_CHECKS, seed=17):
@@ -443,7 +446,10 @@ def main():
         "oa1_offset": lambda: runner.run("oa1_offset", ROOT / "benches" / "oa1_offset.sp"),
         "oa2_offset": lambda: runner.run("oa2_offset", ROOT / "benches" / "oa2_offset.sp"),
         "comparator_offset": lambda: runner.run("comparator_offset", ROOT / "benches" / "comparator_offset.sp"),
+        "shift": lambda: shift_run(runner, alpha, scale_v),
     }
+    pairing_jobs, pairing_report = pairing(runner, corner)
+    jobs.update(pairing_jobs)
     ranges = {}
     for label, d in SWEEPS:
         ranges[label] = window_codes(alpha, scale_v, d)
@@ -471,8 +477,6 @@ def main():
 
     # parameters
     p, printed = derive(folder, corner, kelvin)
-    print(f"model: shifts not yet measured, both taken as {SHIFT_STEPS} of the measured step until"
-          f" pranull_analog has its shift pins")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 
@@ -518,6 +522,9 @@ def main():
     print(f"fault_in_spec_pct = {100 * in_spec:.3f}")
     print(f"fault_null_inside_pct = {100 * inside:.3f}")
     print(f"fault_null_step_beyond_pct = {100 * beyond:.3f}")
+
+    # the model beside transistor calibrations without mismatch
+    pairing_report(p)
 
     # keep the draws and the parameters for plots and records
     with open(folder / "residual_draws.csv", "w") as table:

@@ -10,7 +10,7 @@ import numpy as np
 
 from model import pranull
 
-RUN_NAME = re.compile(r"^(?P<corner>\w+?)_imbalance_(?P<d>-?[0-9.e-]+?)(_sample_(?P<sample>\d+))?$")
+RUN_NAME = re.compile(r"^(?P<corner>\w+?)(_arm_a_scale_[0-9.e+]+)?_imbalance_(?P<d>-?[0-9.e-]+?)(_sample_(?P<sample>\d+))?$")
 RESIDUAL = re.compile(r"^residual_signed_mv = (\S+)\s*$", re.M)
 FINAL_CODE = re.compile(r"^final_code = (\S+)\s*$", re.M)
 

@@ -530,15 +530,11 @@ class Derivations(unittest.TestCase):
         self.assertAlmostEqual(self.p.sigma_comparator, 1.5e-3, places=12)
         self.assertAlmostEqual(self.p.sigma_ratio, 1.3e-3 / (6001.5 / 5998.5), places=12)
 
-    def test_placeholder_shifts(self):
-        print("derive: both shifts at 0.535 steps until they are measured, the UP shift scaled by alpha(k)")
-        self.assertAlmostEqual(self.p.shift_down, 0.535 * self.p.step(), places=12)
-        self.assertAlmostEqual(self.p.shift_up, 0.535 * self.p.step(), places=12)
-        self.assertAlmostEqual(float(pranull.shift_up(self.p, 32)), 0.535 * self.p.step() * 6001.5 / 5998.5,
-                               places=12)
-        measured, _ = bench.derive(CASES / "model_run", "test", 300.15, seeds=(101, 102, 103),
-                                   shifts=(0.0068, 0.0067))
-        self.assertEqual((measured.shift_down, measured.shift_up), (0.0068, 0.0067))
+    def test_shifts(self):
+        print("derive: both shifts from the shift run at code 32, the UP shift referred to alpha = 1")
+        self.assertAlmostEqual(self.p.shift_down, 6.8e-3, places=12)
+        self.assertAlmostEqual(self.p.shift_up, 6.9e-3 / (6001.5 / 5998.5), places=12)
+        self.assertAlmostEqual(float(pranull.shift_up(self.p, 32)), 6.9e-3, places=12)
 
     def test_missing_run_fails(self):
         print("derive: a run folder without one of its logs fails")
@@ -592,15 +588,18 @@ class FakeRunner:
 
 
 class LaterRuns(unittest.TestCase):
-    def test_measured_shifts(self):
+    def test_shift_run(self):
+        # the ideal string crosses alpha = 1 between codes 31 and 32; 0.2 % more alpha moves it two codes down
         p = ideal()
-        with tempfile.TemporaryDirectory() as folder:
-            runner = FakeRunner(folder, {"shift": "down_mv = -6.0\nup_mv = 7.1\nneither_mv = 0.5\n"})
-            down, up = bench.measured_shifts(runner, p.alpha, 12.5)
-        print("shifts: RF Ih down and up from the three operating points at the null code")
-        self.assertIn(".param code=31 imbalance=0", runner.decks["shift"])
-        self.assertAlmostEqual(down, 6.5e-3, places=12)
-        self.assertAlmostEqual(up, 6.6e-3 / p.alpha[31], places=12)
+        decks = []
+        for alpha in (p.alpha, p.alpha * 1.002):
+            with tempfile.TemporaryDirectory() as folder:
+                runner = FakeRunner(folder, {"shift": ""})
+                bench.shift_run(runner, alpha, 12.5)
+                decks.append(runner.decks["shift"])
+        print("shifts: the shift bench runs at the d = 0 null code")
+        self.assertIn(".param code=31 imbalance=0\n", decks[0])
+        self.assertIn(".param code=30 imbalance=0\n", decks[1])
 
     def test_pairing(self):
         p = rounding()
