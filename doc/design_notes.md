@@ -14,6 +14,37 @@ outputs are pfet_01v8_lvt, and the iref pin now sits one lvt Vsg below vdd (0.73
 bridge cascode too little room at ss_cold. A 2/2 diode gives 0.31 V (ss_cold) to 0.43 V (ff_hot), and the
 bridge cascode keeps 0.30 V at ss_cold.
 
+**Half-step source from the plan's sketch.** Two stages of about 500 um2 in all cannot hold Ih/I0 to 1.5 %.
+The bridge mirror's own 200 um2 of lvt output, at a gm/I near 13 /V, already gives 1.0 % of I0 at ss_cold,
+and every copy of pg runs at that gm/I, so a copy needs about 1,000 um2 of lvt for 0.45 %. The first stage is
+16 x 6 mirror units in series (960 um2, 1.5 uA).
+
+**Ih straight from pg.** One stack of 150 mirror units in series gave 27 nA and would have held sigma near 1.1
+%, but its long channel in weak inversion took 20 us to 30 us to settle at ff_hot, past the first decisions.
+The stack now feeds an NMOS and a PMOS mirror, and Ih is within 3 % of its final value 9 us after en.
+
+**Series stacks as dividers.** A PMOS output of 4 or 5 units in series against parallel diode units drifted by
+0.7 % to 1.9 % over the corners. After the first stage every ratio is a count of identical parallel stacks
+(7:1 NMOS, 8:1 PMOS), which holds within 0.05 %. Only the lvt stack against the bridge mirror moves, by up to
++1.1 % at ff_hot.
+
+**Half-step sink out of headroom.** The pfet_01v8 diode needs 1.3 V to 1.4 V of Vsg at ss_cold (threshold
+1.02 V), which left the NMOS sink 0.25 V to 0.35 V, and its soft saturation moved the NMOS ratio by 0.5 % to
+1 % over the corners. An lvt follower now holds the PMOS gates 0.5 V below the sink's drain, and
+self-cascodes give both NMOS stacks the same drain voltage.
+
+**Follower loop oscillation.** The sink's drain and the 3 pF of PMOS gates behind the follower formed two
+poles, and Ih oscillated after en. A 1 pF MOS capacitor on the sink's drain gives 61 to 62 degrees at every
+corner.
+
+**Narrow NMOS mismatch.** The kit scales the threshold mismatch of nfet_01v8 by 0.245/W + 0.965 (W in um),
+1.55 times at W = 0.42 um, which held the NMOS pair at 0.35 % of Ih. The units are 0.6 um wide (6 x 19 um),
+and the pair is at 0.25 %.
+
+**Half-step switch compliance.** A 0.42 um lvt switch passed Ih only up to 0.91 V at ss_cold, 0.1 V above
+vmid, because its threshold rises with its source at 0.9 V. At 1 um it passes Ih up to 0.95 V, with under
+1 fC per edge.
+
 ## OA1, slices and steering tree
 
 **No model bin for long devices.** pfet_01v8 and nfet_01v8 have no bin above L = 20 um at these widths
