@@ -19,9 +19,9 @@ The bridge mirror's own 200 um2 of lvt output, at a gm/I near 13 /V, already giv
 and every copy of pg runs at that gm/I, so a copy needs about 1,000 um2 of lvt for 0.45 %. The first stage is
 16 x 6 mirror units in series (960 um2, 1.5 uA).
 
-**Ih straight from pg.** One stack of 150 mirror units in series gave 27 nA and would have held sigma near 1.1
-%, but its long channel in weak inversion took 20 us to 30 us to settle at ff_hot, past the first decisions.
-The stack now feeds an NMOS and a PMOS mirror, and Ih is within 3 % of its final value 9 us after en.
+**Ih straight from pg.** One stack of 150 mirror units in series gave 27 nA and would have held sigma near
+1.1 %, but its long channel in weak inversion took 20 us to 30 us to settle at ff_hot, past the first
+decisions. The stack now feeds an NMOS and a PMOS mirror, and Ih is within 3 % of its final value 9 us after en.
 
 **Series stacks as dividers.** A PMOS output of 4 or 5 units in series against parallel diode units drifted by
 0.7 % to 1.9 % over the corners. After the first stage every ratio is a count of identical parallel stacks
