@@ -1,9 +1,10 @@
 Pranull background re-zero while idle
-* Calibrate at d = 0, raise idle at 44 us, then step the sensor's imbalance to +0.2 % at 64 us.
+* Calibrate at d = 0, raise idle at 44 us, then step the sensor's imbalance to +0.2 % at 64 us. idle falls
+* 36 us after the step, so the checks and their shifts have stopped when the residual is read at 40 us.
 .param imbalance=0
 .param pin_mode=1 pin_code=0
-.param hold_on=1 hold_off=2 idle_on=44u idle_off=1
 .param step_at=64u
+.param hold_on=1 hold_off=2 idle_on=44u idle_off={step_at + 36u}
 .csparam idle_on={idle_on} step_at={step_at}
 .include benches/top_fixture.spice
 

@@ -16,7 +16,8 @@ let out_none = v(vout) - v(vmid)
 set out_none = "$&out_none"
 let level = v(vdd)
 set high = "$&level"
-let shift_code = v(code_value)
+let level = v(code_value)
+set shift_code = "$&level"
 let level = v(code_value) + 1
 set next_code = "$&level"
 
@@ -57,7 +58,7 @@ let next_shift_up_mv = 1000*($out_next_up - $out_next)
 let step_mv = 1000*($out_next - $out_none)
 let window_ratio = (shift_down_mv + shift_up_mv)/step_mv
 let out_mv = 1000*$out_none
-echo "shift_code = $&shift_code"
+echo "shift_code = $shift_code"
 echo "out_mv = $&out_mv"
 echo "shift_down_mv = $&shift_down_mv"
 echo "shift_up_mv = $&shift_up_mv"
