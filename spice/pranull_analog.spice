@@ -68,6 +68,13 @@ xfeedback arm_b vout vss tia_feedback
 * comparator against mid-rail
 xcomp vdd vss en ib_cmp clk vout vmid comp comparator
 
+* discharge the arms while en is low
+* Through RF alone they took about 30 us, and OA1's Miller capacitor drew that tail from vdd through the gp
+* pull-up. Off, the device leaks 6 pA out of node B at ff_hot, 2 uV at the output.
+xinv_en en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_2
+xdischarge arm_b en_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
 * poly bodies over the substrate
 xpoly vss arm_a arm_b t0 t63 poly_loads
 

@@ -264,12 +264,12 @@ C {devices/lab_pin.sym} 280 1500 0 0 {name=l166 lab=en_b}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l168 lab=vss}
 T {hold latch: en low clears out} 240 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M40 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M40 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l170 lab=qb}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l171 lab=out}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l172 lab=vdd}
-T {output: drives a kit gate} 540 1560 0 0 0.2 0.2 {}
+T {output: drives a kit gate; L 0.35 um, since at 0.15 um it leaks 95 nA at ff_hot with out held low} 540 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M41 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1470 0 1 {name=l173 lab=out}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l174 lab=qb}
