@@ -67,6 +67,7 @@ set devices {
     M34  nfet_01v8 1 0.15 1 start_low en vss
     M36  nfet_01v8 1 10 1 mirror_start mirror_gate vss
     M37  nfet_01v8 1 0.15 1 mirror_start en_b vss
+    M47  nfet_01v8 1 0.15 1 mirror_gate en_b vss
     M39  nfet_01v8 4 0.5 1 vdd mirror_start mirror_gate
     M41  nfet_01v8 1 0.15 1 en_b en vss
     M42  nfet_01v8_lvt 1 0.15 1 ib en gn
@@ -91,7 +92,7 @@ set devices {
     MV1  pfet_01v8 10 20 1 vcas_mid vbp1 vdd
     MV2  pfet_01v8 10 20 1 vcas vbp1 vcas_mid
     M29  pfet_01v8 10 20 1 start_sense vbp1 vdd
-    M31  pfet_01v8 1 0.15 1 start_pull start_sense vdd
+    M31  pfet_01v8 1 0.35 1 start_pull start_sense vdd
     M35  pfet_01v8 1 0.35 1 start_sense en vdd
     M38  pfet_01v8 2 20 1 mirror_start vbp1 vdd
     M40  pfet_01v8 1 0.15 1 en_b en vdd
@@ -101,7 +102,7 @@ set devices {
     MT2  pfet_01v8 40 20 4 tail_ref vbp1 tail_mid
     MS1  pfet_01v8 15 0.5 3 gp_sense gp vdd
     MS3  pfet_01v8 1 0.35 1 gp_sense en vdd
-    MS4  pfet_01v8 1 0.15 1 pd_on gp_sense vdd
+    MS4  pfet_01v8 1 0.35 1 pd_on gp_sense vdd
 }
 foreach {name model wt l nf d g s} $devices {
     set dev($name) [list $model $wt $l $nf $d $g $s]
@@ -112,7 +113,7 @@ set rows {
     {n {M12 M16 M13 M17}}
     {n {M14 M18 M15 M19}}
     {n {PAIR MC1 MC2 M3 MT3 M10 M11 C1 C2}}
-    {n {M20 M21 M24 M30 MV3 M28 M36 M32 M33 M34 M37 M39 M41 M42 M43 M44 MT4 MS2 MS5 MPD1 MPD2 R1}}
+    {n {M20 M21 M24 M30 MV3 M28 M36 M32 M33 M34 M37 M47 M39 M41 M42 M43 M44 MT4 MS2 MS5 MPD1 MPD2 R1}}
     {p {M8 M9 M25 M31 M35 M40 M45 M46 MS1 MS3 MS4 M38 M29 M26 M27 MV1 MV2}}
     {p {MT1 MT2 M22 M23}}
     {p {M4 M6}}

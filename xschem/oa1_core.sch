@@ -223,12 +223,12 @@ C {devices/lab_pin.sym} 1780 1000 0 0 {name=l142 lab=ib}
 C {devices/lab_pin.sym} 1820 1030 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1820 1000 0 0 {name=l144 lab=vss}
 T {start-up sense: about 1.3 uA} 1840 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M31 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 lab=start_sense}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l147 lab=start_pull}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l148 lab=vdd}
-T {start-up inverter: minimum size} 40 1245 0 0 0.2 0.2 {}
+T {start-up inverter: L=0.35 for low leakage while en is low} 40 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1170 0 0 {name=l149 lab=start_pull}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l150 lab=start_sense}
@@ -374,12 +374,12 @@ C {devices/lab_pin.sym} -20 2200 0 0 {name=l409 lab=en}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l410 lab=gp_sense}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l411 lab=vdd}
 T {gp sense: held high while en is low} 40 2245 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2200 0 0 {name=MS4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2200 0 0 {name=MS4 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2170 0 0 {name=l412 lab=vdd}
 C {devices/lab_pin.sym} 340 2200 0 0 {name=l413 lab=gp_sense}
 C {devices/lab_pin.sym} 380 2230 0 0 {name=l414 lab=pd_on}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l415 lab=vdd}
-T {gp pull-down inverter: minimum size} 400 2245 0 0 0 0.2 0.2 {}
+T {gp pull-down inverter: L=0.35 for low leakage while en is low} 400 2245 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=MS5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2170 0 0 {name=l416 lab=pd_on}
 C {devices/lab_pin.sym} 700 2200 0 0 {name=l417 lab=gp_sense}
@@ -398,3 +398,9 @@ C {devices/lab_pin.sym} 1420 2200 0 0 {name=l425 lab=gn}
 C {devices/lab_pin.sym} 1460 2230 0 0 {name=l426 lab=vss}
 C {devices/lab_pin.sym} 1460 2200 0 0 {name=l427 lab=vss}
 T {gp pull-down limit: eight sink fingers, 20 uA} 1480 2245 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M47 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 970 0 0 {name=l428 lab=mirror_gate}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l429 lab=en_b}
+C {devices/lab_pin.sym} 1100 1030 0 0 {name=l430 lab=vss}
+C {devices/lab_pin.sym} 1100 1000 0 0 {name=l431 lab=vss}
+T {mirror off: mirror gate to vss while en is low} 1120 1045 0 0 0.2 0.2 {}
