@@ -129,6 +129,8 @@ records: all
 	  --out $(RECORDS)/calibrate_ss_cold
 	signoff sim benches/records.toml end_codes --corner tt,ff_hot --at imbalance=-0.01,0.0,0.01 -j 3 --out $(RECORDS)/end_codes
 	signoff sim benches/records.toml power_down --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/power_down
+	signoff sim benches/records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_merged
+	signoff sim benches/oa1_records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_fingers
 
 # Model records outside CI: residual against d in 0.01 % steps, full linearity and yield at each corner, and the
 # model beside calibrations without mismatch at the same d.

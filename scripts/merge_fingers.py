@@ -1,9 +1,9 @@
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices."""
+"""Merge the parallel fingers of an extracted netlist into one device each, written with mult and m."""
 import re
 import sys
 
 PARAM = re.compile(r"(\w+)=(\S+)")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+SUMMED = ("ad", "as", "pd", "ps")
 
 
 def merge(lines):
@@ -16,10 +16,10 @@ def merge(lines):
             others.append(line.rstrip("\n"))
             continue
 
-        # group fingers by model, gate, bulk, length and the unordered drain and source
+        # group fingers by model, gate, bulk, width, length and the unordered drain and source
         drain, gate, source, bulk, model = fields[1:6]
         params = dict(PARAM.findall(line))
-        key = (model, gate, bulk, params["l"], tuple(sorted((drain, source))))
+        key = (model, gate, bulk, params["w"], params["l"], tuple(sorted((drain, source))))
         if key not in devices:
             devices[key] = {"drain": drain, "source": source, "fingers": 0, **{name: 0.0 for name in SUMMED}}
             order.append(key)
@@ -33,14 +33,17 @@ def merge(lines):
         for name in SUMMED:
             device[name] += float(params.get(name, 0))
 
-    # write the merged devices where the fingers stood
+    # write each merged device at the finger's width with mult and m, as the kit's symbols do
+    # The kit shifts a device's threshold at a corner by its own width, so one device of the summed width
+    # would not match its fingers at ss or ff.
     merged = []
     for index, key in enumerate(order):
-        model, gate, bulk, length, _ = key
+        model, gate, bulk, width, length, _ = key
         device = devices[key]
-        sums = " ".join(f"{name}={device[name]:.6g}" for name in ("ad", "pd", "as", "ps"))
-        merged.append(f"X{index} {device['drain']} {gate} {device['source']} {bulk} {model} {sums} "
-                      f"w={device['w']:.6g} l={length} nf={device['fingers']}")
+        count = device["fingers"]
+        areas = " ".join(f"{name}={device[name] / count:.6g}" for name in ("ad", "pd", "as", "ps"))
+        merged.append(f"X{index} {device['drain']} {gate} {device['source']} {bulk} {model} {areas} "
+                      f"w={width} l={length} mult={count} m={count}")
     body = [line for line in others if not line.startswith(".ends")]
     ends = [line for line in others if line.startswith(".ends")]
     return body + merged + ends
