@@ -132,6 +132,7 @@ records: all
 	signoff sim benches/records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_merged
 	signoff sim benches/oa1_records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_fingers
 	signoff sim benches/records.toml bias_margin --schematic --corner ss_cold --out $(RECORDS)/bias_margin
+	signoff sim benches/records.toml oa2_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/oa2_recovery
 
 # Model records outside CI: residual against d in 0.01 % steps, full linearity and yield at each corner, and the
 # model beside calibrations without mismatch at the same d.
