@@ -63,6 +63,14 @@ against mirror gates of 0.861, 0.874 and 0.851 V at tt, ss and ff) and gives 0.0
 (`signoff sim signoff/pranull.toml startup --corner ss_cold --at imbalance=0.01`). Its loop keeps 67.5, 69.8
 and 70.2 degrees at ff_hot, tt and ss_cold, and its open-loop gain 84.7, 85.8 and 83.4 dB.
 
+**Mirror gate floating with en low.** Nothing pulled the first-stage mirror gate down at power-down. Its
+40 pF drained through its own diode for tens of microseconds, and the output half of the mirror pulled gp
+against its pull-up from vdd: 0.5 uA 5 us after en fell at tt. An NMOS now holds the mirror gate at vss while
+en is low, which is also its state at a cold start.
+
+**Leaky inverters with en low.** The start-up and gp pull-down inverters hold their outputs low while en is
+low, and their 1/0.15 PMOS devices leaked 52 nA each at ff_hot. Both are 1/0.35 now.
+
 ## OA2 and its feedback
 
 **No model bin for a 1,200 um wide pair device.** nfet_01v8_lvt has no bin at W = 1,200 um in one device. Each
@@ -100,6 +108,9 @@ under 0.1 mV at every corner.
 within one step. The latch tail now takes 5 uA from the bias, its clock driver is slower and the preamp outputs
 carry 0.2 pF. Offsets agree within 0.08 mV between no step limit, 1 ns and 0.1 ns.
 
+**Output leakage while off.** With en low the output is held low, and the 2/0.15 output PMOS leaked 95 nA at
+ff_hot across the full supply. At L = 0.35 um it leaks 3 pA.
+
 ## Logic and d_cosim
 
 **vlnggen output name.** vlnggen names its library after a `.v` argument and writes `.so` for `.sv` sources.
@@ -113,6 +124,11 @@ its clock from the start, with a swing that follows the supply, so the reset tak
 each output separately.
 
 ## Whole chain and benches
+
+**Power-down tail through OA1's Miller capacitor.** With en low the arms and the string discharged only
+through RF into OA2's parked output, with a time constant near 7 us, and OA1's Miller capacitor drew that tail
+from vdd through gp's pull-up, 0.2 uA over 5 to 15 us after en fell at tt. An NMOS in `pranull_analog` now
+discharges node B, and with it the arms and the string, within 1 us of en falling.
 
 **Operating point of the whole chain.** Every operating point of `pranull_analog` needs gmin stepping, even
 when the previous point's solution is the start, and with the default sparse solver a code sweep took 11 s per
@@ -213,6 +229,17 @@ both DRC decks and matches the schematic in LVS.
 configuration now reads the slice from scripts/merge_fingers.py, which merges Magic's parallel fingers into
 one multi-finger device each and keeps every extracted capacitor, and the same run takes about 110 s.
 signoff/oa1.toml still judges the slice on Magic's own netlist.
+
+**Merged slice at the wrong width.** The finger merge first wrote the slice sink as one w=56 device. The kit
+shifts each device's threshold at a corner by its own width, so the sink carried 4.6 % more than its drawn
+fingers at ss_cold and 3.8 % less at ff_hot. Each merged device is now written at its finger width with mult
+and m, and its current matches the fingers at every corner.
+
+**Mismatch draws follow the extracted device order.** One added device in oa1_core changed Magic's device
+order from the first device on, so every sample drew new values for every device, and OA1's offset sigma over
+30 samples went from 0.172 to 0.257 mV at tt. With the old order and the same change, no sample moved by more
+than 0.1 uV. Any change to a drawn layout can move a sampled row by its sampling spread, about 13 % of sigma
+for 30 samples.
 
 ## Model
 

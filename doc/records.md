@@ -151,6 +151,92 @@ on, both nodes stay within vmid - 61 mV and vmid + 128 mV, inside the range in w
 at ss_cold. This run used the calibrate fixture that drove the mode and code pins from behavioural sources,
 which changes their speed but not their levels.
 
+## Supply current with en low
+
+benches/power_down.sp calibrates at d = 0, lowers en at 45 us with the clock still running, and averages the
+IP's vdd pin current from 5 us to 15 us after en fell (`signoff sim benches/records.toml power_down`). The hold
+mode powers the analog down through the same enable, so the hold current row reads the same current. Every run
+in this and the next three sections is on the chain as signed off, with the drawn core extracted.
+
+| Corner | Commit 45af4cf (uA) | Comparator output and arm discharge (uA) | With OA1's mirror pull-down and inverters (uA) |
+|---|---|---|---|
+| tt | 0.497 | 0.293 | 0.048 |
+| ss_cold | 0.473 | 0.248 | 0.042 |
+| ff_hot | 1.023 | 0.760 | 0.353 |
+
+At tt and ss_cold almost all of the first column was a tail of the power-down, not leakage. The arms and the
+string discharged only through RF into OA2's parked output, with a time constant near 7 us, and OA1's Miller
+capacitor pulled that tail out of vdd through the pull-up that parks gp. OA1's mirror gate, about 40 pF of
+gates with no pull-down, drained through its own diode for tens of microseconds while the output half of the
+mirror drew current from gp. Both tails now end within about 1 us of en falling.
+
+The static current with en low comes from an operating point with the clock low, split by a zero-volt source in
+each block's supply (a copy of the run decks under build/breakdown, not a bench). At ff_hot it fell from 490 nA
+to 290 nA:
+
+| Block and device at ff_hot, en low | Commit 45af4cf (nA) | Now (nA) |
+|---|---|---|
+| bias_mirror XMPT, pfet_01v8 4/0.15 of the iref transmission gate, into the iref pin | 145.0 | 145.0 |
+| bias_mirror XMBR and XMCBR, lvt bridge mirror and cascode 200 um each, into the bridge pin | 118.0 | 118.0 |
+| bias_mirror XMCP, lvt 10/1 into the parked cascode-bias node | 12.1 | 12.1 |
+| bias_mirror XMO1 and XMCO1 into OA1's parked bias input | 5.9 | 5.9 |
+| comparator XM40, output PMOS with out held low | 95.3 | 0.0 |
+| oa1_core MS4 and M31, inverter PMOS with their outputs held low | 104.5 | 0.0 |
+| every other block | 8.2 | 8.5 |
+| total | 489.9 | 290.3 |
+
+At tt the static current is 2.9 nA and at ss_cold 1.4 nA, so there the 42 to 48 nA that remain in the window are
+the last of the tails and the clock's kit buffer.
+
+## Slice sink current in both configurations
+
+benches/slice_sink.sp holds one slice's tap at mid-rail with its driver parked and gn from OA1's own bias
+diode at 5 uA. It runs in signoff/pranull.toml (slice fingers merged) and in benches/oa1_records.toml, which
+includes signoff/oa1.toml (the slice's 62 extracted fingers as drawn).
+
+| Corner | Merged as one w=56 device (uA) | Merged at w=1 with mult=56 (uA) | Extracted fingers (uA) |
+|---|---|---|---|
+| tt | 146.40 | 146.40 | 146.40 |
+| ss_cold | 150.11 | 143.50 | 143.50 |
+| ff_hot | 143.06 | 148.75 | 148.75 |
+
+The kit shifts each device's threshold at a corner by its own width, so the wide merged device was 4.6 % off
+its fingers at ss_cold and 3.8 % at ff_hot. scripts/merge_fingers.py now writes each merged device at its
+finger width with mult and m.
+
+## Saturation margins at ss_cold
+
+benches/bias_margin.sp finds the null code at d = 0 by the calibration's search (code 31, output 8.9 mV below
+vmid) and prints Vds - Vdsat of each bias leg (`signoff sim benches/records.toml bias_margin --schematic
+--corner ss_cold`). A stack of equal gates is read at its drain end. The deck reads devices by their schematic
+names, so it must run with --schematic, and it stops with an error on the extracted cells. These legs are under
+100 mV:
+
+| Leg | Device | Margin (mV) |
+|---|---|---|
+| OA2 mirror | oa2 XM12, XM13 | 23.6, 24.4 |
+| OA1 fold reference sink | oa1_core XM21 | 40.5 |
+| OA1 mirror stacks, drain end | oa1_core XM16, XM12 | 69.7, 72.2 |
+| OA1 folding source stacks, drain end | oa1_core XM5, XM7 | 83.2, 85.7 |
+
+OA1's mirror cascode XM11 has 100.9 mV. Every other leg of oa1_core, oa2 and bias_mirror has 130 mV or more.
+OA2's start-up sense pair (XM25, XM26) compares two currents and rests at a rail, so it is left out.
+
+## OA2 recovery
+
+benches/oa2_recovery.sp holds OA2 in its loop as the offset bench does, moves node A to vmid + 0.2 V and to
+vmid - 0.4 V from 1 us to 11 us with vmid fixed, and times node B and vout back to within 1 mV of their values
+before the step.
+
+| Corner | Node B after +0.2 V (us) | vout after +0.2 V (us) | Node B after -0.4 V (us) | vout after -0.4 V (us) | vout peak after -0.4 V (mV) |
+|---|---|---|---|---|---|
+| tt | 0.11 | 1.24 | 0.52 | 1.72 | -467.7 |
+| ss_cold | 0.10 | 1.35 | 2.86 | 5.61 | -806.2 |
+| ff_hot | 0.13 | 1.10 | 0.44 | 1.39 | -488.0 |
+
+At ss_cold the step down drives vout to the bottom rail, and the nodes take three to six times as long to
+return as at tt, as expected of folding sources that carry less than the tail.
+
 ## Model records
 
 `make model-records` runs the model bench (`signoff sim signoff/pranull.toml model`) at tt, ss_cold and ff_hot,
