@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=en}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
 T {input gate: 4 um keeps the drop under 5 mV at 10 uA} 960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 0 0 0 {name=MPT W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 0 0 0 {name=MPT W=8 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -30 0 0 {name=l13 lab=pg}
 C {devices/lab_pin.sym} 1330 0 0 0 {name=l14 lab=enb}
 C {devices/lab_pin.sym} 1370 30 0 0 {name=l15 lab=iref}
@@ -140,7 +140,7 @@ T {power-down: bias mirror gate to vss} 60 1040 0 0 0.2 0.2 {}
 T {Bias mirror} -400 -600 0 0 0.3 0.3 {}
 T {pfet_01v8_lvt mirror throughout: pfet_01v8 needs 1.35 V of Vsg at ss_cold} -400 -560 0 0 0.3 0.3 {}
 T {enable inverter, minimum} 510 40 0 0 0.2 0.2 {}
-T {input gate PMOS, same 4 um as its NMOS} 1410 40 0 0 0.2 0.2 {}
+T {input gate PMOS 8/0.35: leaks 3 pA at ff_hot with en low, against 145 nA at L = 0.15} 1410 40 0 0 0.2 0.2 {}
 T {cascode, same unit as the input cascode} 510 440 0 0 0.2 0.2 {}
 T {cascode, same unit as the input cascode} 1410 440 0 0 0.2 0.2 {}
 T {cascode, same unit as the input cascode} 510 640 0 0 0.2 0.2 {}

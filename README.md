@@ -20,6 +20,8 @@ force point along a 64-tap segment, until a clocked comparator sees the output c
        steer_tree (63 steer_demux) --> 64 output_slice, slice k drains into tap k
              ^ sel[5:0], selb[5:0] from kit inverters
   clk -> comparator (vout against vmid) --> pranull_cal (SystemVerilog in d_cosim) --> code[5:0]
+                                                  hold, idle ->|             |-> done, fault
+                         bias_mirror <-- analog enable, shift_up, shift_down (half-step Ih to node A, node B or vmid)
 ```
 
 The simulation top level `pranull` joins the calibration logic, run in d_cosim, to the analog pins. Each
@@ -118,15 +120,35 @@ again for the planted segment fault.
 | code_in[5:0] | input | code on pins (mode 0) |
 | bridge, arm_a, arm_b | analog | bridge top, node A, node B |
 | vout | output | transimpedance output |
-| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0) |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held |
+| hold | input | high: the analog powers down and the code is kept; falling: the analog restarts with the kept code |
+| idle | input | high after done in mode 1, with the sensor at rest: background re-zero |
+| fault | output | the null lies outside the trim range; cleared by en low |
 
 ## Calibration sequence
 
 Code 32 is applied from en. Counting rising clock edges after en, the comparator decides on edges 10, 15, 20,
 25, 30 and 35 (bits 5 to 0). The logic samples the decision on the next falling edge, clears the trial bit when
 the output was above mid-rail, and applies the next trial code on that edge. done rises on the falling edge
-after edge 35, at most 35.5 us after en, and the code then holds while en stays high. Every calibration run
-starts with vdd ramping from zero, and en rises once vdd is final.
+after edge 35, at most 35.5 us after en, and the code then holds while en stays high. During every decision
+a half-step current (Ih, about I0/3680) flows into node B and moves the output down by half a step, so the
+search keeps the code nearest the null and the residual lies within about half a step of vmid. Ih is steered
+to vmid at done. Every calibration run starts with vdd ramping from zero, and en rises once vdd is final.
+
+## Modes
+
+Three modes and a fault flag go beyond the start-up calibration. The Pranull datasheet (Modes) gives their
+sequences and figures.
+
+- Re-zero while idle: with idle high after done in mode 1, the logic checks the zero with two decisions on
+  consecutive clock edges, the first with the output moved down by Ih and the second with it moved up. The code
+  moves one step when two checks in a row ask for it, so a zero that drifts while the sensor rests is followed
+  at one code per 8 us.
+- Hold: hold high powers the analog down as en low does, while the logic keeps its code. When hold falls, the
+  analog restarts with the kept code and done rises 10 rising edges later.
+- Range fault: fault rises 0.5 us after edge 40 when the search ended on code 0 or 63 and one more decision
+  there finds the null more than half a step beyond it (an arm open or shorted, or an imbalance beyond about
+  1.55 %), and when a re-zero step is asked past an end.
 
 ## Repository
 
