@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases
 through it at the worst corner, with real loads and parasitics, and reported only faults that they could show.
-A second reading of the plan added S1 and S2, and a review of the first landed design added R23 to R32. The
-table keeps each finding's failing case, its severity, the fix or the reason for none, the test or run that
+A second reading of the plan added S1 and S2, a review of the first landed design added R23 to R32, a review
+of the third landing added R33 to R42, and a review of the plan's modes added M1 to M6. The table keeps each finding's failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its state in this design. No limit of the specification was eased. A state of "open" means the
 covering run has not been made yet; each such item is in signoff/pending.
 
@@ -220,9 +220,10 @@ covering run has not been made yet; each such item is in signoff/pending.
      - A start-up check against vout 20 us after en read only 66 % of a 10 us tail, and ran only at d = +/-1 %.
      - degrades margin
      - the startup row compares vout and node A at edge 10 with their values 40 us after en, at d = -1 %, 0
-       and +1 %, at most 1 mV; the budget line and the model term wait for the model
-     - startup
-     - fixed in the row; the model term is open with the model
+       and +1 %, at most 1 mV; the residual budget carries a line for it, and the model draws it as the error
+       that code 32 still carries at the first decision
+     - startup; model bench (start-up error at edge 10, from its transient at reltol 1e-4)
+     - fixed: the model's start-up term is 0.16 to 0.17 mV at tt (model bench)
    * - R28
      - OA1's folding sources carried 0.75 of the tail current, so a fully steered pair cut one branch off and
        the mirror gate recovered from 1.25 uA; gp's pull-down was capped at 3.75 uA.
@@ -268,3 +269,116 @@ covering run has not been made yet; each such item is in signoff/pending.
      - noise at every corner
      - closed: the noise row already includes them, and the model bench checks RF's .noise density
        against 4kTR at every corner
+   * - R33
+     - Offset sigmas from 30 samples are about 13 % uncertain, so which netlist passes depends on its seeds;
+       OA1's schematic figure at ss_cold had a one-sided 95 % bound of 0.36 mV against 0.3 mV.
+     - degrades margin
+     - size each op-amp so that the 95 % bound of a 300-sample sigma stays under 0.3 mV at ss_cold, and quote
+       both netlists at the same corner with their bounds
+     - 300-sample offset runs at ss_cold, schematic and extracted (Pranull recorded runs)
+     - open: OA1 extracted, 300 samples before the power-down change, gave 0.230 mV with a bound of 0.247 mV;
+       the schematic runs and OA2's are not made
+   * - R34
+     - OA1's fold-reference sink sat 41 mV above saturation at ss_cold, which left the pair 1.53 uA per side
+       against 2.5 uA, and OA2's mirror sat 24 mV above it.
+     - degrades margin
+     - every bias leg 100 mV or more above saturation at ss_cold, and OA1's pair back at its design current
+     - benches/bias_margin.sp at ss_cold (Pranull recorded runs, Saturation margins)
+     - open: the bench shows OA2's mirror (24 mV), OA1's fold reference (41 mV), mirror stacks (70 mV) and
+       folding stacks (83 mV) under 100 mV; the redesign is not merged
+   * - R35
+     - OA2's pair sources join on two 0.3 um metal2 bars fed from one via, about 25 uV of input offset.
+     - degrades margin
+     - strap the source bar in wide metal, or feed it from both ends and the centre
+     - resistance extraction of the pair nets, recorded
+     - open: not addressed in this design
+   * - R36
+     - R02 alternates one for one with R01's strips, and OA1's mirror and fold rows keep the same side left.
+     - cosmetic
+     - ABBA strips, and the second rows reversed
+     - LVS and the ratio_pair row
+     - open: not addressed in this design
+   * - R37
+     - The merged slice sink was one wide device, whose corner threshold shift differs from its fingers'.
+     - degrades margin
+     - scripts/merge_fingers.py writes each merged device at its finger width with mult=N m=N
+     - benches/slice_sink.sp in both configurations at ss_cold and ff_hot (Pranull recorded runs)
+     - fixed: merged and drawn fingers agree to 0.01 uA (143.50 uA at ss_cold, 148.75 uA at ff_hot)
+   * - R38
+     - OA2's folding sources carry 18.4 uA against a 28.9 uA tail, so a fully steered pair starves a branch.
+     - degrades margin
+     - folding current at 1.3 times the tail, or a recovery record that shows the ratio harmless
+     - benches/oa2_recovery.sp at tt, ss_cold and ff_hot (Pranull recorded runs, OA2 recovery)
+     - recorded: after node A is moved to vmid - 0.4 V at ss_cold, node B is back within 1 mV in 2.86 us and
+       vout in 5.61 us; the larger folding current is not merged
+   * - R39
+     - The model agreement row cannot see the model's error terms, which move its figure by about 2.5 mV.
+     - degrades margin
+     - the model bench prints its agreement with the ideal law beside the real one, and pairs its final code
+       and residual with calibrations without mismatch at tt
+     - model_pairing_residual, model_pairing_code
+     - open: at d = -1 % the transistor null lies within 0.1 mV of the rounding threshold and the model picks
+       the other code (signoff/pending)
+   * - R40
+     - The model's tests caught neither a dropped or doubled draw term nor a mutated parameter derivation, and
+       accepted a code sweep cut short.
+     - degrades margin
+     - tests with known answers for each draw term and each derivation, from canned files in tests/cases/
+     - make test (model tests)
+     - fixed: each of 54 mutations fails at least one test
+   * - R41
+     - The model's kickback, start-up and settle terms were below what its transient resolves at reltol 3e-3.
+     - cosmetic
+     - the model's transient at reltol 1e-4
+     - model bench
+     - fixed: kickback -0.028 mV, start-up 0.16 mV and settle -0.095 % at tt
+   * - R42
+     - The iref_headroom row's text said "while en is high" but its bench reads from the first decision on.
+     - cosmetic
+     - the row's text says what the bench reads
+     - README and datasheet
+     - fixed; the R27 entry above now gives the model's start-up term
+   * - M1
+     - A re-zero row that stepped d by 0.4 % asked for eight codes, not four.
+     - blocks a row
+     - d steps by 0.2 %, four codes
+     - rezero at tt, ss_cold and ff_hot
+     - fixed: four codes at every corner
+   * - M2
+     - A hold between a decision edge and the falling edge that samples it read a powered-down comparator as
+       "below".
+     - blocks a row
+     - the logic synchronises hold, owns the analog enable, lowers it only on a falling edge whose decision it
+       drops, and uses no decision before edge 10 after a restart
+     - logic bench (hold 0.2 us after a decision edge, between edge 35 and 35.5, during a check); hold_return
+     - fixed
+   * - M3
+     - With rounding the residual at 3 sigma is half a step plus the comparator's offset and decision noise,
+       10.7 to 11.4 mV, so a 10 mV row is met only by silent transients.
+     - degrades margin
+     - the project's row at 12 mV, judged beside the model's 99.73rd percentile
+     - residual_rounded; model_residual_rounded
+     - fixed
+   * - M4
+     - A shift of exactly half of 0.1 % leaves the re-zero window narrower than the string's step, so some
+       nulls toggle forever.
+     - degrades margin
+     - the shift sized from the measured step so that the window is a little wider than a step; two checks in
+       a row move the code
+     - shift_window; rezero_still; the model's dither rate
+     - fixed: window 1.07 to 1.08 steps; the model still finds code changes while still with decision noise
+       (Pranull datasheet, Modes)
+   * - M5
+     - The new rows as first planned added 34 to 74 core-minutes to CI.
+     - degrades margin
+     - the fault cases by operating points, one whole-chain run at tt, short idle and hold runs
+     - CI wall time in the README
+     - fixed
+   * - M6
+     - A search that ends at an end code never compared that code, and with no bridge current about one part
+       in eight ends mid-range.
+     - cosmetic
+     - one more decision at the end code after done, fault only beyond half a step; the bridge-top case stated
+       as a limit
+     - logic bench; fault_flag; fault_ends
+     - fixed; the limit is in the Pranull datasheet (Modes)
