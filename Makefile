@@ -123,7 +123,7 @@ records: all
 	  --out $(RECORDS)/offsets
 	signoff sim benches/records.toml oa1_common_mode oa2_common_mode --corner tt,ss_cold -j 2 --out $(RECORDS)/common_mode
 	signoff sim benches/records.toml node_range --corner ss_cold --at imbalance=-0.01,0.0,0.007,0.01 -j 2 --out $(RECORDS)/node_range
-	signoff sim benches/records.toml oa1_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
+	signoff sim benches/records.toml oa1_recovery oa2_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
 	signoff sim benches/records.toml step --corner ss_cold --out $(RECORDS)/step_ss_cold
 	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) -j 3 \
 	  --out $(RECORDS)/calibrate_ss_cold

@@ -38,6 +38,9 @@ set num_threads=1
 * Use Sparse rather than KLU. With KLU, gmin and source stepping failed at ss_cold, and the transient that
 * ngspice then falls back to ends with every bias off, since the 1 GH breaks are in place.
 option itl1=1000
+* Pivot on larger entries than Sparse's default. With the 1 GH and 1 F breaks the default pivoting loses
+* precision on some extracted netlists and scatters the loop phase by tens of degrees near crossover.
+option pivrel=0.01
 
 * OA1 in the INIC loop, OA2 closed
 alter lbreak_a inductance = 1e9

@@ -42,30 +42,26 @@ proc pin {row net x y kind} {
 
 # Device list: name, model, total W, L, fingers, drain, gate, source
 set devices {
-    M3   nfet_01v8_lvt 16 1 2 tail tail_ref vss
-    MT3  nfet_01v8_lvt 16 1 2 tail_ref tail_ref vss
+    M3   nfet_01v8_lvt 32 2 4 tail tail_ref vss
+    MT3  nfet_01v8_lvt 32 2 4 tail_ref tail_ref vss
     MC1  nfet_01v8_lvt 10 1 1 fold_p vcas pair_p
     MC2  nfet_01v8_lvt 10 1 1 fold_n vcas pair_n
     M10  nfet_01v8 32 2 4 mirror_gate vbn2 mirror_n
     M11  nfet_01v8 32 2 4 gp vbn2 mirror_p
-    M12  nfet_01v8 32 20 4 mirror_n mirror_gate mirror_n0
-    M13  nfet_01v8 32 20 4 mirror_n0 mirror_gate mirror_n1
-    M14  nfet_01v8 32 20 4 mirror_n1 mirror_gate mirror_n2
-    M15  nfet_01v8 32 20 4 mirror_n2 mirror_gate vss
-    M16  nfet_01v8 32 20 4 mirror_p mirror_gate mirror_p0
-    M17  nfet_01v8 32 20 4 mirror_p0 mirror_gate mirror_p1
-    M18  nfet_01v8 32 20 4 mirror_p1 mirror_gate mirror_p2
-    M19  nfet_01v8 32 20 4 mirror_p2 mirror_gate vss
+    M12  nfet_01v8 64 20 4 mirror_n mirror_gate mirror_n0
+    M13  nfet_01v8 64 20 4 mirror_n0 mirror_gate vss
+    M16  nfet_01v8 64 20 4 mirror_p mirror_gate mirror_p0
+    M17  nfet_01v8 64 20 4 mirror_p0 mirror_gate vss
     M20  nfet_01v8_lvt 2 1 2 ib ib vss
     M21  nfet_01v8_lvt 2 1 2 vbp1 ib vss
     M24  nfet_01v8_lvt 1 2 1 vbp2 ib vss
-    MV3  nfet_01v8_lvt 1 10 1 vcas vcas tail
-    M28  nfet_01v8 1 20 1 vbn2 vbn2 vss
+    MV3  nfet_01v8_lvt 1 20 1 vcas vcas tail
+    M28  nfet_01v8 1.4 20 1 vbn2 vbn2 vss
     M30  nfet_01v8_lvt 1 2 1 start_sense ib vss
     M32  nfet_01v8 1 0.15 1 start_pull start_sense vss
     M33  nfet_01v8 1 1 1 vbp1 start_pull start_low
     M34  nfet_01v8 1 0.15 1 start_low en vss
-    M36  nfet_01v8 1 10 1 mirror_start mirror_gate vss
+    M36  nfet_01v8 5 10 1 mirror_start mirror_gate vss
     M37  nfet_01v8 1 0.15 1 mirror_start en_b vss
     M39  nfet_01v8 4 0.5 1 vdd mirror_start mirror_gate
     M41  nfet_01v8 1 0.15 1 en_b en vss
@@ -77,28 +73,28 @@ set devices {
     MS5  nfet_01v8 1 0.15 1 pd_on gp_sense vss
     MPD1 nfet_01v8 2 0.5 1 gp pd_on pd_mid
     MPD2 nfet_01v8_lvt 8 1 8 pd_mid gn vss
-    M4   pfet_01v8 60 20 6 fold_n_mid vbp1 vdd
-    M5   pfet_01v8 60 20 6 fold_n vbp1 fold_n_mid
-    M6   pfet_01v8 60 20 6 fold_p_mid vbp1 vdd
-    M7   pfet_01v8 60 20 6 fold_p vbp1 fold_p_mid
+    M4   pfet_01v8 140 20 8 fold_n_mid vbp1 vdd
+    M5   pfet_01v8 140 20 8 fold_n vbp1 fold_n_mid
+    M6   pfet_01v8 140 20 8 fold_p_mid vbp1 vdd
+    M7   pfet_01v8 140 20 8 fold_p vbp1 fold_p_mid
     M8   pfet_01v8_lvt 32 2 4 mirror_gate vbp2 fold_n
     M9   pfet_01v8_lvt 32 2 4 gp vbp2 fold_p
-    M22  pfet_01v8 40 20 4 ref_mid vbp1 vdd
-    M23  pfet_01v8 40 20 4 vbp1 vbp1 ref_mid
+    M22  pfet_01v8 80 20 4 ref_mid vbp1 vdd
+    M23  pfet_01v8 80 20 4 vbp1 vbp1 ref_mid
     M25  pfet_01v8_lvt 1 6 1 vbp2 vbp2 vdd
-    M26  pfet_01v8 10 20 1 vbn2_mid vbp1 vdd
-    M27  pfet_01v8 10 20 1 vbn2 vbp1 vbn2_mid
-    MV1  pfet_01v8 10 20 1 vcas_mid vbp1 vdd
-    MV2  pfet_01v8 10 20 1 vcas vbp1 vcas_mid
-    M29  pfet_01v8 10 20 1 start_sense vbp1 vdd
+    M26  pfet_01v8 20 20 2 vbn2_mid vbp1 vdd
+    M27  pfet_01v8 20 20 2 vbn2 vbp1 vbn2_mid
+    MV1  pfet_01v8 8 20 1 vcas_mid vbp1 vdd
+    MV2  pfet_01v8 8 20 1 vcas vbp1 vcas_mid
+    M29  pfet_01v8 20 20 2 start_sense vbp1 vdd
     M31  pfet_01v8 1 0.15 1 start_pull start_sense vdd
     M35  pfet_01v8 1 0.35 1 start_sense en vdd
     M38  pfet_01v8 2 20 1 mirror_start vbp1 vdd
     M40  pfet_01v8 1 0.15 1 en_b en vdd
     M45  pfet_01v8 1 0.35 1 gp en vdd
     M46  pfet_01v8 1 0.35 1 vbp1 en vdd
-    MT1  pfet_01v8 40 20 4 tail_mid vbp1 vdd
-    MT2  pfet_01v8 40 20 4 tail_ref vbp1 tail_mid
+    MT1  pfet_01v8 100 20 4 tail_mid vbp1 vdd
+    MT2  pfet_01v8 100 20 4 tail_ref vbp1 tail_mid
     MS1  pfet_01v8 15 0.5 3 gp_sense gp vdd
     MS3  pfet_01v8 1 0.35 1 gp_sense en vdd
     MS4  pfet_01v8 1 0.15 1 pd_on gp_sense vdd
@@ -107,16 +103,15 @@ foreach {name model wt l nf d g s} $devices {
     set dev($name) [list $model $wt $l $nf $d $g $s]
 }
 
-# Order the rows from the bottom, with mirror halves, folding sources and bias pairs side by side
+# Order the rows from the bottom: mirror halves in ABBA order, the second folding row reversed, bias pairs side by side
 set rows {
-    {n {M12 M16 M13 M17}}
-    {n {M14 M18 M15 M19}}
+    {n {M12 M16 M17 M13}}
     {n {PAIR MC1 MC2 M3 MT3 M10 M11 C1 C2}}
     {n {M20 M21 M24 M30 MV3 M28 M36 M32 M33 M34 M37 M39 M41 M42 M43 M44 MT4 MS2 MS5 MPD1 MPD2 R1}}
     {p {M8 M9 M25 M31 M35 M40 M45 M46 MS1 MS3 MS4 M38 M29 M26 M27 MV1 MV2}}
     {p {MT1 MT2 M22 M23}}
     {p {M4 M6}}
-    {p {M5 M7}}
+    {p {M7 M5}}
 }
 
 set ports {vdd vss en ib inp inn gp gn cc}
@@ -374,7 +369,7 @@ proc item_halfwidth {item} {
     switch $item {
         PAIR { return [pair_halfwidth] }
         R1 { return 32.73 }
-        C1 { return [cap_halfwidth 45] }
+        C1 { return [cap_halfwidth 56] }
         C2 { return [cap_halfwidth 34] }
         default { return [mos_halfwidth $item] }
     }
@@ -385,7 +380,7 @@ proc item_height {item} {
     switch $item {
         PAIR { return [expr {$pair_w + 1.655}] }
         R1 { return 2.3 }
-        C1 { return [expr {45 + 2 * 1.43 + 0.6}] }
+        C1 { return [expr {56 + 2 * 1.43 + 0.6}] }
         C2 { return [expr {34 + 2 * 1.43 + 0.6}] }
         default { return [mos_height $item] }
     }
@@ -413,7 +408,7 @@ foreach row $rows {
         switch $item {
             PAIR { pair $r $cx $yb }
             R1 { resistor $r $cx $yb }
-            C1 { capacitor $r C1 45 miller cc $cx $yb }
+            C1 { capacitor $r C1 56 miller cc $cx $yb }
             C2 { capacitor $r C2 34 gn vss $cx $yb }
             default { mos $r $item $cx $yb }
         }

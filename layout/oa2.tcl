@@ -214,7 +214,7 @@ dev m31 $n 1 0.15 1 103.5 2.285 viagb 100
 dev m29 $n 1 0.15 1 82.5 11.785 viagb 100
 dev m30 $n 0.5 1 1 85.5 11.535 viagb 100
 dev m26 $n 4 2 1 89.5 13.285 viagb 100
-dev m24 $n 2 4 1 94.5 12.285 viagb 100
+dev m24 $n 1 4 1 94.5 11.785 viagb 100
 dev m32 $n 10 0.15 1 99.5 16.285 viagb 100
 foreach {name x} {m34 88.5 m35 91.5 m36 94.5} {
     dev $name $p 1 0.5 1 $x 25.33 viagb 100
@@ -560,8 +560,8 @@ riser 84.3 12.06 17.0 h
 riser [sx m30 1] [g m30 cy] 20.1
 riser [gx m26 0] [g m26 gtop] 18.285 h
 riser [sx m26 1] 14.285 17.6
-rect metal1 96.4 13.2 [expr {[sx m24 1] + 0.115}] 13.675
-riser [sx m24 1] 12.285 18.9
+rect metal1 96.4 12.2 [expr {[sx m24 1] + 0.115}] 12.675
+riser [sx m24 1] 11.785 18.9
 rect metal1 98.6 21.445 [expr {[gx m32 0] + 0.145}] 21.675
 riser 98.75 21.56 19.5 h
 via1 [sx m32 1] 18.285 v

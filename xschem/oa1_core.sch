@@ -37,31 +37,31 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=vcas}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=pair_n}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {pair cascode: as MC1} 1120 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M3 W=16 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M3 W=32 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=tail_ref}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
-T {tail: 1:1 copy of tail_ref, 5 uA, 16/1 lvt leaves 0.1 V across it at vmid - 0.3 V} 1480 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {tail: copy of tail_ref, 5.5 uA at ss_cold, 32/2 lvt keeps 0.05 V of Vdsat at vmid - 0.3 V} 1480 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4 W=140 L=20 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbp1}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 lab=fold_n_mid}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 lab=vdd}
-T {fold: two 60/20 in series, 7.5 uA, 1.5 times the tail, so a steered pair never starves a branch} 1840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold: two 140/20 in series, 1.75 times the reference, 1.35 times the tail or more at every corner} 1840 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 W=140 L=20 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=fold_n_mid}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=vbp1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=fold_n}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
 T {fold: as M4} 40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=M6 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=M6 W=140 L=20 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l30 lab=vbp1}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l31 lab=fold_p_mid}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l32 lab=vdd}
 T {fold: as M4} 400 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M7 W=60 L=20 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M7 W=140 L=20 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 0 {name=l33 lab=fold_p_mid}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l34 lab=vbp1}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l35 lab=fold_p}
@@ -91,54 +91,30 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn2}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=mirror_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
 T {cascode: as M10} 40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M12 W=64 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l53 lab=mirror_n}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l54 lab=mirror_gate}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l55 lab=mirror_n0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l56 lab=vss}
-T {mirror: four 32/20 in series, 5 uA, gate charge small enough to settle at start-up} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror: two 64/20 in series, 4.8 uA, Vdsat low enough for the cascode below gp} 400 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M13 W=64 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l57 lab=mirror_n0}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l58 lab=mirror_gate}
-C {devices/lab_pin.sym} 740 430 0 0 {name=l59 lab=mirror_n1}
+C {devices/lab_pin.sym} 740 430 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l60 lab=vss}
 T {mirror: as M12} 760 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M14 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l61 lab=mirror_n1}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l62 lab=mirror_gate}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l63 lab=mirror_n2}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=l64 lab=vss}
-T {mirror: as M12} 1120 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=M15 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 370 0 0 {name=l65 lab=mirror_n2}
-C {devices/lab_pin.sym} 1420 400 0 0 {name=l66 lab=mirror_gate}
-C {devices/lab_pin.sym} 1460 430 0 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 1460 400 0 0 {name=l68 lab=vss}
-T {mirror: as M12} 1480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M16 W=64 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l69 lab=mirror_p}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l70 lab=mirror_gate}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l71 lab=mirror_p0}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l72 lab=vss}
 T {mirror: as M12} 1840 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M17 W=64 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l73 lab=mirror_p0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l74 lab=mirror_gate}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l75 lab=mirror_p1}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
 T {mirror: as M12} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M18 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 570 0 0 {name=l77 lab=mirror_p1}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l78 lab=mirror_gate}
-C {devices/lab_pin.sym} 380 630 0 0 {name=l79 lab=mirror_p2}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l80 lab=vss}
-T {mirror: as M12} 400 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M19 W=32 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l81 lab=mirror_p2}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l82 lab=mirror_gate}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l84 lab=vss}
-T {mirror: as M12} 760 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 600 0 0 {name=M20 W=2 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l85 lab=ib}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l86 lab=ib}
@@ -151,13 +127,13 @@ C {devices/lab_pin.sym} 1420 600 0 0 {name=l90 lab=ib}
 C {devices/lab_pin.sym} 1460 630 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l92 lab=vss}
 T {fold reference: 5 uA, as the ib diode} 1480 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M22 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M22 W=80 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l94 lab=vbp1}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l95 lab=ref_mid}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l96 lab=vdd}
-T {fold reference: 4/3 of a folding source at 5 uA} 1840 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M23 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold reference: 80/20 pairs at 5 uA leave vbp1 0.25 V above vss at ss_cold} 1840 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M23 W=80 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l97 lab=ref_mid}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l98 lab=vbp1}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l99 lab=vbp1}
@@ -175,48 +151,48 @@ C {devices/lab_pin.sym} 700 800 0 0 {name=l106 lab=vbp2}
 C {devices/lab_pin.sym} 740 830 0 0 {name=l107 lab=vbp2}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l108 lab=vdd}
 T {cascode bias diode: 1/6 lvt, 0.5 V across the folding sources} 760 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 800 0 0 {name=M26 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 800 0 0 {name=M26 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l110 lab=vbp1}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l111 lab=vbn2_mid}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l112 lab=vdd}
-T {cascode bias source: 1/4 of the reference, 1.25 uA} 1120 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M27 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cascode bias source: 1/4 of the reference, 1.1 uA} 1120 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M27 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 770 0 0 {name=l113 lab=vbn2_mid}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l114 lab=vbp1}
 C {devices/lab_pin.sym} 1460 830 0 0 {name=l115 lab=vbn2}
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l116 lab=vdd}
 T {cascode bias source: as above} 1480 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M28 W=1 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M28 W=1.4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l117 lab=vbn2}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l118 lab=vbn2}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l120 lab=vss}
-T {cascode bias diode: 1/20, 0.35 V across the mirror} 1840 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MV1 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cascode bias diode: 1.4/20, shares gp's 0.44 V at ss_cold between the mirror and its cascode} 1840 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MV1 W=8 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l122 lab=vbp1}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l123 lab=vcas_mid}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l124 lab=vdd}
-T {pair cascode bias source: 1.25 uA into the diode on the tail} 40 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=MV2 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pair cascode bias source: 0.5 uA into the diode on the tail} 40 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=MV2 W=8 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 970 0 0 {name=l125 lab=vcas_mid}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l126 lab=vbp1}
 C {devices/lab_pin.sym} 380 1030 0 0 {name=l127 lab=vcas}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l128 lab=vdd}
 T {pair cascode bias source: as above} 400 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1000 0 0 {name=MV3 W=1 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1000 0 0 {name=MV3 W=1 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 0 {name=l129 lab=vcas}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l130 lab=vcas}
 C {devices/lab_pin.sym} 740 1030 0 0 {name=l131 lab=tail}
 C {devices/lab_pin.sym} 740 1000 0 0 {name=l132 lab=vss}
-T {pair cascode bias diode: 1/10 lvt on the tail, 0.15 V across the pair at any input level} 760 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=10 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pair cascode bias diode: 1/20 lvt on the tail, 0.2 V across the pair at any input level} 760 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l138 lab=vbp1}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l139 lab=start_sense}
 C {devices/lab_pin.sym} 1460 1000 0 0 {name=l140 lab=vdd}
-T {start-up sense: 10/20, releases at half the final fold current} 1480 1045 0 0 0.2 0.2 {}
+T {start-up sense: 20/20, releases at half the final fold current} 1480 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=M30 W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 0 {name=l141 lab=start_sense}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l142 lab=ib}
@@ -253,12 +229,12 @@ C {devices/lab_pin.sym} 1420 1200 0 0 {name=l162 lab=en}
 C {devices/lab_pin.sym} 1460 1230 0 0 {name=l163 lab=start_sense}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l164 lab=vdd}
 T {start-up sense: held high while en is low} 1480 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M36 W=1 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M36 W=5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l165 lab=mirror_start}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l166 lab=mirror_gate}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l168 lab=vss}
-T {mirror sense: 1/10 trips 80 to 130 mV below the mirror gate at every corner} 1840 1245 0 0 0.2 0.2 {}
+T {mirror sense: 5/10 trips 90 to 130 mV below the mirror gate at every corner} 1840 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l169 lab=mirror_start}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l170 lab=en_b}
@@ -270,7 +246,7 @@ C {devices/lab_pin.sym} 380 1370 0 0 {name=l173 lab=vdd}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l174 lab=vbp1}
 C {devices/lab_pin.sym} 380 1430 0 0 {name=l175 lab=mirror_start}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l176 lab=vdd}
-T {mirror sense: 0.5 uA load} 400 1445 0 0 0.2 0.2 {}
+T {mirror sense: 0.3 uA load} 400 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M39 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1370 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l178 lab=mirror_start}
@@ -323,33 +299,33 @@ C {sky130_fd_pr/res_high_po.sym} 1440 1600 0 0 {name=R1 W=1 L=60 model=res_high_
 C {devices/lab_pin.sym} 1440 1570 0 0 {name=l209 lab=gp}
 C {devices/lab_pin.sym} 1440 1630 0 0 {name=l210 lab=miller}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l211 lab=vss}
-T {Miller zero: 20 kOhm, LHP zero near 2.2 MHz} 1480 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {Miller zero: 20 kOhm, LHP zero near 1.3 MHz} 1480 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1570 0 0 {name=l212 lab=miller}
 C {devices/lab_pin.sym} 1800 1630 0 0 {name=l213 lab=cc}
-T {Miller: 4.1 pF, crossover near 0.9 MHz} 1840 1645 0 0 0.2 0.2 {}
+T {Miller: 6.3 pF, crossover near 1.1 MHz with the pair at 2.5 uA per side} 1840 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l214 lab=gn}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l215 lab=vss}
 T {gn root decoupling: 2.3 pF, 2.06 pF at low cap} 40 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MT1 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MT1 W=100 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l300 lab=vdd}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l301 lab=vbp1}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l302 lab=tail_mid}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l303 lab=vdd}
-T {tail reference source: as the fold reference, 5 uA} 40 2045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MT2 W=40 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {tail reference source: 1.25 times the fold reference, so the pair carries 2.5 uA per side at ss_cold} 40 2045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=MT2 W=100 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1970 0 0 {name=l304 lab=tail_mid}
 C {devices/lab_pin.sym} 340 2000 0 0 {name=l305 lab=vbp1}
 C {devices/lab_pin.sym} 380 2030 0 0 {name=l306 lab=tail_ref}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l307 lab=vdd}
 T {tail reference source: as above} 400 2045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2000 0 0 {name=MT3 W=16 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2000 0 0 {name=MT3 W=32 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 1970 0 0 {name=l308 lab=tail_ref}
 C {devices/lab_pin.sym} 700 2000 0 0 {name=l309 lab=tail_ref}
 C {devices/lab_pin.sym} 740 2030 0 0 {name=l310 lab=vss}
 C {devices/lab_pin.sym} 740 2000 0 0 {name=l311 lab=vss}
-T {tail reference diode: 16/1 lvt, low Vgs so the tail needs little headroom} 760 2045 0 0 0.2 0.2 {}
+T {tail reference diode: 32/2 lvt, low Vgs so the tail needs little headroom} 760 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 2000 0 0 {name=MT4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1970 0 0 {name=l312 lab=tail_ref}
 C {devices/lab_pin.sym} 1060 2000 0 0 {name=l313 lab=en_b}

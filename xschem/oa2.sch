@@ -160,12 +160,12 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l96 lab=vbp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l98 lab=vdd}
 T {source: copy of the replica, 5 uA} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M24 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M24 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l99 lab=vcn}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l100 lab=vcn}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l102 lab=vss}
-T {cascode bias: narrow and long, about 0.84 V} 560 940 0 0 0.2 0.2 {}
+T {cascode bias: 1/4, about 1 V, 0.1 V or more on the mirror at ss_cold} 560 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M25 W=15 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l103 lab=sense}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l104 lab=vbp}

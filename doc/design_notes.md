@@ -63,6 +63,39 @@ against mirror gates of 0.861, 0.874 and 0.851 V at tt, ss and ff) and gives 0.0
 (`signoff sim signoff/pranull.toml startup --corner ss_cold --at imbalance=0.01`). Its loop keeps 67.5, 69.8
 and 70.2 degrees at ff_hot, tt and ss_cold, and its open-loop gain 84.7, 85.8 and 83.4 dB.
 
+**Fold reference out of headroom.** The fold reference was a pfet_01v8 diode of two 40/20 in series at 5 uA.
+It needed 1.48 V of Vsg at ss_cold, so vbp1 sat at 0.16 V and the reference sink XM21 was 41 mV beyond
+saturation. XM21 then carried 13 % less than the ib diode, and every current copied from vbp1 fell with it.
+Every pfet_01v8 on vbp1 now runs at half the current density (reference two 80/20, folding sources two
+140/20), which puts vbp1 at 0.25 V and leaves XM21 133 mV at ss_cold. The folding sources themselves gain
+headroom, from 86 to 156 mV.
+
+**Pair current below its design value.** The tail copied the fold reference 1:1, and the pair cascode diode
+took its 1.25 uA out of the tail, so the pair carried 1.53 uA per side at ss_cold against 2.5 uA. The tail
+reference is now 1.25 times the fold reference, the pair cascode diode takes 0.5 uA, and the tail pair is
+32/2 so that the copy holds with 0.35 V across the tail. The pair carries 2.50 uA per side at ss_cold, 2.81 at
+tt and 3.11 at ff_hot. The tail copy grows 8 % from ss_cold to ff_hot while the folding copy does not, so
+folding sources at 1.6 times the reference gave only 1.24 times the tail at ff_hot. At 1.75 times the
+reference they carry 1.45, 1.39 and 1.35 times the tail at ss_cold, tt and ff_hot.
+
+**Mirror and cascode below gp.** gp sits at the slice driver's gate voltage, 0.44 V at ss_cold, and the
+gp-side cascode and the mirror must share it. Four 32/20 in series left the mirror 70 mV and the cascode
+64 mV. No mirror of this matching gives both much room: four 64/20, two 64/20 and four 96/20 in series leave
+0.20 to 0.23 V to share between the two. Two 64/20 in series with a 1.4/20 cascode bias diode leave the mirror
+118 mV and the cascode 127 mV at ss_cold. The mirror's share of the offset stays small (0.70 mV of offset
+per mV of its composite threshold, 0.066 mV sigma).
+
+**Mirror pre-charge tripped by the wider mirror.** The wider mirror's gate sits at 0.72 V at ss_cold, below
+the 0.79 V trip of the 1/10 sense device. The pre-charge follower stayed on, put 2.2 uA into the mirror gate
+and gave 31 mV of offset. A 5/10 sense device against a 0.3 uA load trips 92, 108 and 128 mV below the
+mirror gate at ss_cold, tt and ff_hot.
+
+**Phase margin with the pair current restored.** With 1.6 times the pair current the INIC loop crossed at
+1.5 MHz and kept 62.6 degrees at ff_hot on the schematic (67.4 before). A 6.3 pF Miller capacitor (56 x 56)
+with the same 20 kOhm zero resistor brings the crossover back to about 1.1 MHz with 72.5 degrees. A 13.3 kOhm
+resistor, which keeps the zero's frequency, gave only 61.8 degrees, and a larger resistor with the old 4.1 pF
+moved the crossover to 1.8 to 3.1 MHz.
+
 ## OA2 and its feedback
 
 **No model bin for a 1,200 um wide pair device.** nfet_01v8_lvt has no bin at W = 1,200 um in one device. Each
@@ -87,6 +120,22 @@ the final current.
 
 **False feedback in the loop bench.** A loop bench that returned node B's resistors to the 1 kOhm vmid node
 read 47 dB of open-loop gain, through a path via vmid's source impedance. The OA2 benches return them to node A.
+
+**Mirror near triode at ss_cold.** The 2/4 cascode bias diode (0.86 V) left the degenerated mirror 28 mV
+beyond saturation at ss_cold. A 1/4 diode gives 149 mV (116 mV or more in six mismatch samples), but the
+out1-side cascode drops from 196 to 61 mV at ff_hot. Mirror and cascode share Vgs of the driver less the
+degeneration drop, only 0.24 V at ff_hot, and the split between them moves by about 0.13 V from ss_cold to
+ff_hot. A 1/3.5 diode would leave 90 mV at ff_hot but 95 mV in one ss_cold sample. The gain is unchanged
+(110.6 dB at ff_hot).
+
+**Folding current against the tail.** The folding sources carry 0.64 of the tail. Raising the ratio costs
+the noise row. A tail of 13 uA with the folding sources unchanged (1.43 times the tail) halves the pair's
+gm, and OA2 read 1.87 uV rms at its input at ff_hot (1.10 before), about 197 uV at the output. Keeping the
+tail at 29 uA with 36 uA folding sources and 22 uA in the mirror (1.26 times the tail) read 1.42 uV, with
+the mirror at 0.83 uV. Neither recovered faster from a fully steered pair: 4.7 and 2.5 us, and 6.8 and
+2.3 us, against 4.4 and 3.3 us at ss_cold on the schematic. After release the starved fold node returns
+within 0.2 us, and the output's time to leave the rail and settle sets the recovery, so the ratio stays and
+benches/oa2_recovery.sp records it.
 
 ## Comparator
 
@@ -179,6 +228,13 @@ near -145 dB. The deck now uses Sparse with a larger iteration limit, and the an
 pin one lvt Vsg below vdd, since the bench sink has no current at 0 V. An extra operating point solved before
 the breaks went in changed no figure, since each ac analysis solves its own, and was dropped. Every configuration then converges at every corner, and signoff/pranull.toml and
 signoff/oa2.toml give the same margins at ss_cold (70.1 and 96.4 degrees).
+
+**Scattered phase in the stability bench.** The redrawn oa1_core read 61.7 degrees at tt, with the loop
+phase jumping by 10 to 20 degrees between neighbouring points near crossover, while the schematic read 76.9.
+Removing any group of the extracted capacitances made the curve smooth. Sparse's default pivot threshold
+loses precision next to the 1 GH and 1 F break elements, and a pivot threshold of 0.01 (or KLU) gives a smooth
+curve and 72.8 degrees. The bench now sets pivrel=0.01. It changes no figure of the earlier design at any
+corner.
 
 ## Layout
 

@@ -88,6 +88,33 @@ value before the push.
 | ss_cold | +212.8 mV | 2.30 us | -414.1 mV | 6.35 us |
 | ff_hot | +207.5 mV | 2.33 us | -413.9 mV | 5.96 us |
 
+With the fold reference reworked (pair at 2.5 uA per side, folding sources at 1.45 times the tail at ss_cold)
+and the extracted core, node A is back within 1 mV after 1.55 us and 4.86 us at ss_cold
+(`signoff sim benches/records.toml oa1_recovery --corner ss_cold`).
+
+## OA2 recovery
+
+benches/oa2_recovery.sp holds OA2 at its noise gain with node A at mid-rail, as the offset bench does, and
+forces node B to node A + 0.2 V and to node A - 0.2 V from 1 us to 11 us through a bench switch. Either push
+steers the whole tail into one folding branch, whose source carries only 0.64 of the tail (18.4 against
+29.0 uA at ss_cold), and rails the output. The bench times vout's return to within 1 mV of its value before
+the push. The runs use the extracted oa2 (`signoff sim benches/records.toml oa2_recovery --corner
+tt,ss_cold,ff_hot`).
+
+| Corner | Back within 1 mV after +0.2 V | Back within 1 mV after -0.2 V |
+|---|---|---|
+| tt | 4.08 us | 2.26 us |
+| ss_cold | 3.99 us | 2.76 us |
+| ff_hot | 4.14 us | 1.73 us |
+
+On the schematic at ss_cold the starved folding node is back at its settled level within 0.2 us of the
+release. The rest is the output leaving the rail and the loop settling, which a larger folding current does
+not shorten (see the design notes). In a calibration the largest steering comes from a code step: node B
+moves up to 10, 15, 15 and 26 mV from node A for the steps 0 to 1, 32 to 16, 48 to 40 and 31 to 32 at
+ss_cold (schematic), and the last briefly starves one folding branch. The step bench at ss_cold on the
+extracted core still reads -0.09, -0.09, -0.22 and -0.08 mV at the decision for 32 to 16, 48 to 40, 31 to 32
+and 0 to 1 (`signoff sim benches/records.toml step --corner ss_cold`).
+
 ## Code step at ss_cold
 
 The step bench of the first section, at ss_cold (`signoff sim benches/records.toml step --corner ss_cold`):
