@@ -261,7 +261,7 @@ ff_hot reads 64.7 degrees against 67.4 on the schematic (`signoff run signoff/oa
 extraction adds 4.9 pF of wiring capacitance. It keeps 9.7 degrees over the row.
 
 **MIM capacitors above the generator's size.** The kit's MIM generator stops at 30 um a side, and OA1 needs
-45 x 45 um and 34 x 34 um. layout/oa1_core.tcl lifts that check and draws each as one device, which passes
+56 x 56 um and 34 x 34 um. layout/oa1_core.tcl lifts that check and draws each as one device, which passes
 both DRC decks and matches the schematic in LVS.
 
 **A slow whole chain on the extracted slices.** Magic extracts each output slice as 62 finger devices, about
