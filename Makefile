@@ -123,7 +123,7 @@ records: all
 	  --out $(RECORDS)/offsets
 	signoff sim benches/records.toml oa1_common_mode oa2_common_mode --corner tt,ss_cold -j 2 --out $(RECORDS)/common_mode
 	signoff sim benches/records.toml node_range --corner ss_cold --at imbalance=-0.01,0.0,0.007,0.01 -j 2 --out $(RECORDS)/node_range
-	signoff sim benches/records.toml oa1_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
+	signoff sim benches/records.toml oa1_recovery oa2_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/recovery
 	signoff sim benches/records.toml step --corner ss_cold --out $(RECORDS)/step_ss_cold
 	signoff sim signoff/pranull.toml calibrate --corner ss_cold --samples 0 --at imbalance=$(CAL_IMBALANCES) --at arm_a_scale=1 -j 3 \
 	  --out $(RECORDS)/calibrate_ss_cold
@@ -132,7 +132,6 @@ records: all
 	signoff sim benches/records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_merged
 	signoff sim benches/oa1_records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_fingers
 	signoff sim benches/records.toml bias_margin --schematic --corner ss_cold --out $(RECORDS)/bias_margin
-	signoff sim benches/records.toml oa2_recovery --corner tt,ss_cold,ff_hot -j 3 --out $(RECORDS)/oa2_recovery
 
 # Model records outside CI: residual against d in 0.01 % steps, full linearity and yield at each corner, and the
 # model beside calibrations without mismatch at the same d.

@@ -1,7 +1,7 @@
-OA2 recovery after node A is moved away from mid-rail
-* OA2 holds node B at node A through RF, loaded as in oa2_offset.sp. Node A steps to vmid + push from 1 us
-* to 11 us with vmid fixed, long enough for OA2 and its compensation to settle at the new level, and steps back
-* at 11 us. The settled values are node B and vout before the step.
+OA2 recovery after node B is forced away
+* OA2 holds node B at node A through RF as in oa2_offset.sp. A bench switch forces node B to node A + push
+* from 1 us to 11 us, which steers the whole tail into one folding branch and rails the output, and releases
+* it at 11 us. The settled values are those before the switch closes.
 .param push=0.2
 
 * supply, bias and mid-rail through its source impedance
@@ -11,8 +11,8 @@ ibias vdd ib 10u
 vmidsrc vmid_src 0 {vdd/2}
 rmid vmid_src vmid 1k
 
-* node A away from mid-rail for 10 us, node B loaded by arm B and R02
-vnodea nodea 0 pwl(0 {vdd/2} 1u {vdd/2} 1.01u {vdd/2 + push} 11u {vdd/2 + push} 11.01u {vdd/2})
+* node A held at mid-rail as OA1 holds it, node B loaded by arm B and R02
+vnodea nodea 0 {vdd/2}
 rarm_b nodeb nodea 4k
 r02 nodeb nodea 6k
 
@@ -23,57 +23,57 @@ icmp vdd cmp_ib 5u
 vclk clk 0 0
 xcmp vdd 0 en cmp_ib clk vout vmid cmp_out comparator
 
+* forcing source and switch
+vforce force 0 {vdd/2 + push}
+vclose close 0 pulse(0 1 1u 10n 10n 10u 1)
+sforce force nodeb close 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
 .control
 set num_threads=1
 option klu
-save nodea nodeb vout
+save vout nodeb
 let pushes = vector(2)
 let pushes[0] = 0.2
-let pushes[1] = -0.4
-let node_b_recovery = vector(2)
-let vout_recovery = vector(2)
+let pushes[1] = -0.2
+let output_back = vector(2)
+let input_back = vector(2)
 let index = 0
 
-* step up, then down, each from its own operating point
+* force up, then down, each from its own operating point
 repeat 2
   let push = pushes[index]
   alterparam push = $&push
   reset
-  tran 20n 111u 0 50n
-  let node_b_error = abs(nodeb - nodeb[0])
-  let vout_error = abs(vout - vout[0])
-  let node_b_end = 1000*node_b_error[length(node_b_error) - 1]
-  let vout_end = 1000*vout_error[length(vout_error) - 1]
-  let vout_peak = vecmax(vout - nodea[0])
-  if push lt 0
-    let vout_peak = vecmin(vout - nodea[0])
-  end
-  let node_b_taken = 1e6*(vecmax((node_b_error gt 1m)*time) - 11u)
-  let vout_taken = 1e6*(vecmax((vout_error gt 1m)*time) - 11u)
-  set node_b_text = "$&node_b_taken"
-  set vout_text = "$&vout_taken"
-  set node_b_end_text = "$&node_b_end"
-  set vout_end_text = "$&vout_end"
-  set peak_text = "$&vout_peak"
+  tran 5n 31u 0 10n
+  let final = vout[0]
+  let error = abs(vout - final)
+  let end_error = 1000*error[length(error) - 1]
+  let taken = 1e6*(vecmax((error gt 1m)*time) - 11u)
+  let input_final = nodeb[0]
+  let input_error = abs(nodeb - input_final)
+  let input_taken = 1e6*(vecmax((input_error gt 10u)*time) - 11u)
+  set taken_text = "$&taken"
+  set input_text = "$&input_taken"
+  set end_text = "$&end_error"
   setplot const
-  let node_b_recovery[index] = $node_b_text
-  let vout_recovery[index] = $vout_text
-  let node_b_end = $node_b_end_text
-  let vout_end = $vout_end_text
-  echo "push $&push V: vout peaks at vmid + $peak_text V; node B within 1 mV after $node_b_text us, vout after $vout_text us; $node_b_end_text and $vout_end_text mV off at 111 us"
-  if node_b_end gt 1 | vout_end gt 1
-    echo "node B or vout is not within 1 mV of its settled value at 111 us"
+  let output_back[index] = $taken_text
+  let input_back[index] = $input_text
+  let end_error = $end_text
+  echo "push $&push V: vout within 1 mV after $taken_text us, node B within 10 uV after $input_text us, $end_text mV off at 31 us"
+  if end_error gt 1
+    echo "vout is not within 1 mV of its settled value at 31 us"
   end
   let index = index + 1
 end
 
-let node_b_up = node_b_recovery[0]
-let node_b_down = node_b_recovery[1]
-let vout_up = vout_recovery[0]
-let vout_down = vout_recovery[1]
-echo "node_b_recovery_up_us = $&node_b_up"
-echo "node_b_recovery_down_us = $&node_b_down"
-echo "vout_recovery_up_us = $&vout_up"
-echo "vout_recovery_down_us = $&vout_down"
+let up = output_back[0]
+let down = output_back[1]
+let input_up = input_back[0]
+let input_down = input_back[1]
+echo "recovery_up_us = $&up"
+echo "recovery_down_us = $&down"
+echo "input_recovery_up_us = $&input_up"
+echo "input_recovery_down_us = $&input_down"
 .endc
 .end
