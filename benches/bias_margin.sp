@@ -4,7 +4,8 @@ Pranull saturation margin of the bias legs at the null code
 .param code=32 imbalance=0
 .include benches/analog_fixture.spice
 
-xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp pranull_analog
+xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
++ shift_up shift_down pranull_analog
 
 .control
 set num_threads=1

@@ -2,6 +2,8 @@ Pranull supply current with en low after a calibration
 .param imbalance=0
 * calibrate (mode 1); the code pins are not read in this mode
 .param pin_mode=1 pin_code=0
+* hold and idle stay low
+.param hold_on=1 hold_off=2 idle_on=1 idle_off=2
 .include benches/top_fixture.spice
 .csparam supply_v={vdd}
 
