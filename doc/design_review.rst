@@ -284,8 +284,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - degrades margin
      - every bias leg 100 mV or more above saturation at ss_cold, and OA1's pair back at its design current
      - benches/bias_margin.sp at ss_cold (Pranull recorded runs, Saturation margins)
-     - open: the bench shows OA2's mirror (24 mV), OA1's fold reference (41 mV), mirror stacks (70 mV) and
-       folding stacks (83 mV) under 100 mV; the redesign is not merged
+     - fixed: OA1's vbp1 family at half the current density, the tail recounted for 2.5 uA per side, a
+       two-device mirror, and OA2's cascode bias diode at 1/4; every leg keeps 118.6 mV or more at ss_cold
+       (benches/bias_margin.sp on the schematic, the lowest being OA1's mirror XM16), against 24 mV before
    * - R35
      - OA2's pair sources join on two 0.3 um metal2 bars fed from one via, about 25 uV of input offset.
      - degrades margin
@@ -309,8 +310,10 @@ covering run has not been made yet; each such item is in signoff/pending.
      - degrades margin
      - folding current at 1.3 times the tail, or a recovery record that shows the ratio harmless
      - benches/oa2_recovery.sp at tt, ss_cold and ff_hot (Pranull recorded runs, OA2 recovery)
-     - recorded: after node A is moved to vmid - 0.4 V at ss_cold, node B is back within 1 mV in 2.86 us and
-       vout in 5.61 us; the larger folding current is not merged
+     - recorded and kept: at ss_cold the starved folding node is back within 0.2 us of a 0.2 V push, and vout
+       within 1 mV in 3.99 us, a time set by the output leaving the rail, which more folding current does not
+       shorten; the code steps of a calibration leave at most 0.22 mV at the next decision at ss_cold (step
+       bench on the extracted core)
    * - R39
      - The model agreement row cannot see the model's error terms, which move its figure by about 2.5 mV.
      - degrades margin

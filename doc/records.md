@@ -233,21 +233,20 @@ finger width with mult and m.
 
 ## Saturation margins at ss_cold
 
-benches/bias_margin.sp finds the null code at d = 0 by the calibration's search (code 31, output 8.9 mV below
-vmid) and prints Vds - Vdsat of each bias leg (`signoff sim benches/records.toml bias_margin --schematic
+benches/bias_margin.sp finds the null code at d = 0 by the calibration's search and prints Vds - Vdsat of each bias leg (`signoff sim benches/records.toml bias_margin --schematic
 --corner ss_cold`). A stack of equal gates is read at its drain end. The deck reads devices by their schematic
-names, so it must run with --schematic, and it stops with an error on the extracted cells. These legs are under
-100 mV:
+names, so it must run with --schematic, and it stops with an error on the extracted cells. Before the headroom redesign
+these legs were under 100 mV:
 
-| Leg | Device | Margin (mV) |
-|---|---|---|
-| OA2 mirror | oa2 XM12, XM13 | 23.6, 24.4 |
-| OA1 fold reference sink | oa1_core XM21 | 40.5 |
-| OA1 mirror stacks, drain end | oa1_core XM16, XM12 | 69.7, 72.2 |
-| OA1 folding source stacks, drain end | oa1_core XM5, XM7 | 83.2, 85.7 |
+| Leg | Device | Margin before (mV) | Margin now (mV) |
+|---|---|---|---|
+| OA2 mirror | oa2 XM12, XM13 | 23.6, 24.4 | 146.5, 147.5 |
+| OA1 fold reference sink | oa1_core XM21 | 40.5 | 133.1 |
+| OA1 mirror stacks, drain end | oa1_core XM16, XM12 | 69.7, 72.2 | 118.6, 120.0 |
+| OA1 folding source stacks, drain end | oa1_core XM5, XM7 | 83.2, 85.7 | 152.9, 154.4 |
 
-OA1's mirror cascode XM11 has 100.9 mV. Every other leg of oa1_core, oa2 and bias_mirror has 130 mV or more.
-OA2's start-up sense pair (XM25, XM26) compares two currents and rests at a rail, so it is left out.
+The lowest leg is now OA1's mirror XM16 at 118.6 mV, and every other leg of oa1_core, oa2 and bias_mirror has
+133 mV or more (the run on the code of commit 9ef13ad, null code 31, output 8.6 mV below vmid). OA2's start-up sense pair (XM25, XM26) compares two currents and rests at a rail, so it is left out.
 
 ## Model records
 
