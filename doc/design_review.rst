@@ -320,8 +320,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - the model bench prints its agreement with the ideal law beside the real one, and pairs its final code
        and residual with calibrations without mismatch at tt
      - model_pairing_residual, model_pairing_code
-     - open: at d = -1 % the transistor null lies within 0.1 mV of the rounding threshold and the model picks
-       the other code (signoff/pending)
+     - fixed: the same final codes and residuals within 0.16 mV at tt (model bench); before the OA1 and OA2
+       headroom redesign the d = -1 % calibration ended 0.05 mV inside the rounding threshold and the model
+       picked the neighbouring code
    * - R40
      - The model's tests caught neither a dropped or doubled draw term nor a mutated parameter derivation, and
        accepted a code sweep cut short.

@@ -41,7 +41,10 @@ blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spic
 | code_in[5:0] | input | code on pins (mode 0) |
 | bridge, arm_a, arm_b | analog | bridge top, node A, node B |
 | vout | output | transimpedance output |
-| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0) |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held |
+| hold | input | high: analog powered down, code kept; falling: restart with the kept code (Modes) |
+| idle | input | high after done in mode 1, sensor at rest: background re-zero (Modes) |
+| fault | output | the null lies outside the trim range; en low clears it (Modes) |
 
 ## Calibration sequence
 
@@ -50,8 +53,8 @@ the clock counts nine rising edges. The comparator decides on rising edges 10, 1
 (bits 5 to 0), so each trial code settles for 4.5 us. The logic samples each decision on the next falling
 edge, clears the trial bit when the output was above mid-rail, and applies the next trial code on that edge.
 done rises on the falling edge after edge 35, at most 35.5 us after en, and the code then holds while en stays
-high. The search keeps the last code whose output lies below mid-rail, so the residual offset normally lies
-within one step below vmid.
+high. Every decision is taken with the output moved half a step down (Modes, Rounding), so the search keeps the
+code nearest the null and the residual offset lies within about half a step of vmid.
 
 The figure below is a calibration at tt with the sensor 0.5 % out of balance, without mismatch, which ends on
 code 21 with -10.0 mV of residual (`make calibrate` at commit 604fe57, whose circuits are unchanged since).
@@ -62,6 +65,72 @@ The code sweep with the code on pins shows the transfer that the search walks al
 band is the +/-0.5 V window in which the code-step rows and the model's agreement are judged.
 
 ![Output against code at tt, ss_cold and ff_hot](code_sweep.png)
+
+## Modes
+
+The logic has three modes beyond the start-up calibration, and a fault flag. Each uses the half-step current
+Ih, a copy of the reference (I0/3680, 27 nA at tt) that the bias mirror makes and that two logic controls
+steer into node B (output moved down by RF Ih, half a step), into node A (moved up by RF alpha Ih) or into
+vmid (no shift). Ih switches carry only Ih, and both sides of every switch sit near mid-rail.
+
+| Control | Logic output | Meaning |
+|---|---|---|
+| shift_down | register | Ih into node B |
+| shift_up | register | Ih into node A |
+| neither | | Ih into vmid |
+| analog enable | en and not held | the analog blocks' enable, lowered only on a falling clock edge |
+
+### Rounding
+
+During every decision of the search Ih flows into node B, so the comparator sees the output half a step
+lower. The search then keeps the code nearest the null instead of the last one below it, and at done Ih moves
+to vmid and the output returns by half a step before the residual is read.
+
+### Re-zero while idle
+
+Raise idle after done in mode 1, while the sensor is at rest. The logic then checks the zero continuously:
+
+1. Ih into node B on a falling edge, decision on the next rising edge.
+2. Ih into node A on the next falling edge, decision on the following rising edge.
+3. Both decisions above mid-rail ask for one step down, both below for one step up.
+4. The code moves only when two checks in a row ask for the same step. The step is applied two falling edges
+   after the second check ends, and the next check starts two falling edges after the step, so one check
+   takes 2 us and one move 8 us.
+
+The window of a check, the two shifts together, is 1.07 to 1.08 code steps wide at every corner, so a still
+null always has a code inside it. A step asked past code 0 or 63 is not made and raises fault. idle and hold
+reach the logic through two flops, and a check that either interrupts is dropped before it moves the code.
+The code no longer changes from the second falling clock edge after idle falls. While idle is high the
+output carries the checks' shifts (a half step either way, each 1 us), so lower idle before you read the
+output.
+
+### Hold
+
+Raise hold to power the analog down while the logic keeps its code, for instance between samples of a
+wearable. The logic lowers its analog enable on the second falling edge after hold rises, drops any decision
+or check in progress, and lowers done. When hold falls, the analog restarts on the third falling edge after
+it, with the kept code, and done rises 10 rising edges later, 12.8 us after hold falls. A hold during the
+search stops it, and the search restarts from code 32 when hold falls. The comparator forces its output low
+while it is off, and no decision taken before edge 10 after a restart is used. Keep hold low when en rises,
+since the logic reads hold only once its reset has been released.
+
+### Range fault
+
+fault rises when the null lies beyond the trim range. A search that ends on code 0 or 63 has never compared
+that code itself, so the logic decides once more there at edge 40, with the shift away from the range, and
+raises fault 0.5 us after edge 40 only if the null lies more than half a step beyond the end. A re-zero step
+asked past an end also raises it, and en low clears it. Mode 0 never raises it.
+
+| Sensor | Ends on | Output at that end |
+|---|---|---|
+| arm A open | code 63 | about 0.9 V below vmid |
+| arm B open, or arm A shorted | code 0 | about 0.9 V above vmid |
+| d beyond the trim window (about 1.55 %) | the nearer end | beyond half a step |
+| no bridge current | anywhere | offsets alone |
+
+With no bridge current (the bridge top open) the output holds only the offsets (sigma about 24 mV), which no
+code moves, and the search ends at an end only when they exceed the comparator's resolution. About one part in
+eight then ends mid-range without a fault, so this case is not always flagged.
 
 ## Specification rows
 
@@ -263,9 +332,10 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | Fault | Kind | Row that catches it |
 |---|---|---|
 | One level of the steering tree with its select pair swapped | circuit | smallest code step |
-| The trim segment's strips drawn at half their width, which doubles the step | circuit, through the model | model residual |
+| The trim segment's strips drawn at half their width, which doubles the step | circuit, through the model | model residual with rounding (12 mV); the half step it leaves stays inside the 25 mV of the model residual |
 | One half of OA2's input pair with its gate left open in layout/oa2.tcl | layout | LVS of signoff/oa2.toml |
 | The bit-4 decision scheduled one clock early | logic | logic bench failures |
+| The re-zero's step-up rule reading only the first decision of a check, so the window is one-sided | logic, modes | logic bench failures |
 
 ## Supply and power-down
 
