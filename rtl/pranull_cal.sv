@@ -172,16 +172,20 @@ module pranull_cal (
     end else begin
       if (!calibrate) code <= code_in;
 
-      if (!active) begin
-        // Drop any decision or check while the analog is off
-        done         <= 1'b0;
-        end_check    <= 1'b0;
-        shift_up     <= 1'b0;
-        shift_down   <= 1'b0;
+      // Drop any check in progress unless the re-zero runs
+      if (!rezero) begin
         phase        <= WAIT;
         settle_count <= 2'd0;
         last_request <= NONE;
         pending      <= NONE;
+      end
+
+      if (!active) begin
+        // Drop any decision while the analog is off
+        done       <= 1'b0;
+        end_check  <= 1'b0;
+        shift_up   <= 1'b0;
+        shift_down <= 1'b0;
         if (calibrate && !zeroed) code <= MID_CODE;
       end else if (!calibrate) begin
         if (this_edge == HOLD_EDGE) done <= 1'b1;
@@ -209,12 +213,8 @@ module pranull_cal (
       end else if (!done) begin
         if (this_edge == HOLD_EDGE) done <= 1'b1;
       end else if (!rezero) begin
-        shift_up     <= 1'b0;
-        shift_down   <= 1'b0;
-        phase        <= WAIT;
-        settle_count <= 2'd0;
-        last_request <= NONE;
-        pending      <= NONE;
+        shift_up   <= 1'b0;
+        shift_down <= 1'b0;
       end else begin
         case (phase)
           WAIT: begin

@@ -201,6 +201,16 @@ module pranull_cal_tb;
     end
   endtask
 
+  // Count falling edges until done rises
+  task automatic count_to_done(input int limit, output int edges);
+    edges = 0;
+    while (!done && edges < limit) begin
+      @(negedge clk);
+      #1;
+      edges++;
+    end
+  endtask
+
   int changes;
   int edges;
   logic [5:0] kept;
@@ -321,12 +331,7 @@ module pranull_cal_tb;
     repeat (20) @(negedge clk);
     check(code == kept, "held code kept");
     hold = 1'b0;
-    edges = 0;
-    while (!done && edges < 20) begin
-      @(negedge clk);
-      #1;
-      edges++;
-    end
+    count_to_done(20, edges);
     check(done && code == kept, "done rises again with the kept code");
     check(edges >= 11 && edges <= 13, $sformatf("done at edge 10 after hold falls (%0d falling edges)", edges));
     hold = 1'b1;
@@ -351,12 +356,7 @@ module pranull_cal_tb;
     end
     #1;
     check(code == 6'd32, "search restarts from code 32");
-    edges = 0;
-    while (!done && edges < 45) begin
-      @(negedge clk);
-      #1;
-      edges++;
-    end
+    count_to_done(45, edges);
     check(done && edges >= 35 && edges <= 36, $sformatf("restarted search done at edge 35 (%0d edges)", edges));
     check(code == nearest(), "restarted search ends on the nearest code");
 
@@ -370,12 +370,7 @@ module pranull_cal_tb;
       hold = 1'b1;
       repeat (5) @(negedge clk);
       hold = 1'b0;
-      edges = 0;
-      while (!done && edges < 45) begin
-        @(negedge clk);
-        #1;
-        edges++;
-      end
+      count_to_done(45, edges);
       check(done && code == nearest(),
             $sformatf("hold at edge 35.2 keeps the nearest code %0d (code %0d)", nearest(), code));
     end
@@ -424,12 +419,7 @@ module pranull_cal_tb;
     #1;
     check(!done && !analog_en, "mode 0: hold powers down");
     hold = 1'b0;
-    edges = 0;
-    while (!done && edges < 20) begin
-      @(negedge clk);
-      #1;
-      edges++;
-    end
+    count_to_done(20, edges);
     check(done && edges >= 11 && edges <= 13, "mode 0: done at edge 10 after hold falls");
     idle = 1'b0;
 
