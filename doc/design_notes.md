@@ -355,3 +355,32 @@ fault, `.ci/run` took 46.0 minutes on a fresh clone of c6956d8, against 36.2 min
 spends about 12 CPU-minutes at each corner, 7 of them in its three code sweeps, whose points each need gmin
 stepping. Sweeping only the window's codes and running the sweeps side by side keeps each model run near 3.5
 minutes of wall time, but the sweeps cannot be dropped, since they are what the model is compared with.
+
+## Modes
+
+**A re-zero step after idle fell.** The first re-zero logic moved the code on the falling edge that ended a
+check. idle reaches the logic through two flops, so a check whose second decision came after idle fell still
+moved the code one edge later (logic bench, idle dropped 0.3 us into a check). The step is now applied two
+falling edges after its check ends, when the synchronised idle and hold tell what they were at that edge, so
+a check that either of them interrupted is dropped before it moves the code. A move then takes 8 us instead of
+6 us.
+
+**Re-zero residual read through the checks' shifts.** The idle bench first read the output 40 us after the
+step with idle still high. The checks move the output by half a step either way each microsecond, so the
+1 us average read 8.45 mV at tt where the code's own residual was 3.5 mV. The bench lowers idle 36 us after the
+step, so the checks and their shifts have stopped when the residual is read, as a user does before reading
+the output.
+
+**Quick calibrations with arm A open.** The fault_flag row opens arm A through the calibrate bench's
+arm_a_scale. `signoff sim` takes the parameters of every row that a bench serves, so `make calibrate` and the
+plot runs calibrated with arm A open until each of them set `--at arm_a_scale=1`.
+
+**Pairing on a knife edge.** Before the OA1 and OA2 headroom redesign the calibration at d = -1 % ended on code
+52, whose output with the shift lay 0.05 mV below the comparator's trip point, and the model, 0.07 mV high
+there, kept code 51. The same calibration at reltol 1e-4 also ended on code 52, so the difference was the
+model's, not the solver's. With the redesigned op-amps the null moved by 0.5 mV and both end on code 51. The
+pairing row stays exposed to a null within about 0.2 mV of a rounding threshold.
+
+**Hold restart three edges late.** hold passes through two flops and the registered enable, so the analog
+restarts on the third falling edge after hold falls and done rises 12.8 us after it, not 10 us. This was
+kept: the start-up row holds at edge 10 after the restart, and the datasheet gives the 12.8 us.
