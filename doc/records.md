@@ -115,6 +115,24 @@ ss_cold (schematic), and the last briefly starves one folding branch. The step b
 extracted core still reads -0.09, -0.09, -0.22 and -0.08 mV at the decision for 32 to 16, 48 to 40, 31 to 32
 and 0 to 1 (`signoff sim benches/records.toml step --corner ss_cold`).
 
+## Offset sigma over 300 samples at ss_cold
+
+A sigma from 30 samples is uncertain by about 13 %, so each op-amp's offset bench ran 300 mismatch samples
+(seeds 1 to 300) at ss_cold on both netlists, after the bias rework that put OA1's pair at 2.5 uA per side.
+The bound is the one-sided 95 % upper bound of the true sigma, sigma x sqrt(299 / chi2(0.05, 299)) =
+1.0725 sigma, against the 0.3 mV row.
+
+| Op-amp | Netlist | Sigma (mV) | 95 % bound (mV) | Largest sample (mV) |
+|---|---|---|---|---|
+| OA1 | extracted | 0.232 | 0.249 | -0.790 |
+| OA1 | schematic | 0.231 | 0.248 | +0.660 |
+| OA2 | extracted | 0.228 | 0.245 | -0.781 |
+| OA2 | schematic | 0.244 | 0.262 | -0.661 |
+
+The runs are `signoff sim signoff/pranull.toml oa1_offset --corner ss_cold --samples 300`, the same for
+oa2_offset, and both again with `--schematic`. Over 300 samples the two netlists of OA1 agree within
+0.001 mV, while seeds 1 to 30 alone had read 0.285 and 0.180 mV on the earlier design.
+
 ## Code step at ss_cold
 
 The step bench of the first section, at ss_cold (`signoff sim benches/records.toml step --corner ss_cold`):
