@@ -151,13 +151,13 @@ C {devices/lab_pin.sym} 700 800 0 0 {name=l106 lab=vbp2}
 C {devices/lab_pin.sym} 740 830 0 0 {name=l107 lab=vbp2}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l108 lab=vdd}
 T {cascode bias diode: 1/6 lvt, 0.5 V across the folding sources} 760 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 800 0 0 {name=M26 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 800 0 0 {name=M26 W=20 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l110 lab=vbp1}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l111 lab=vbn2_mid}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l112 lab=vdd}
 T {cascode bias source: 1/4 of the reference, 1.1 uA} 1120 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M27 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M27 W=20 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 770 0 0 {name=l113 lab=vbn2_mid}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l114 lab=vbp1}
 C {devices/lab_pin.sym} 1460 830 0 0 {name=l115 lab=vbn2}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 700 1000 0 0 {name=l130 lab=vcas}
 C {devices/lab_pin.sym} 740 1030 0 0 {name=l131 lab=tail}
 C {devices/lab_pin.sym} 740 1000 0 0 {name=l132 lab=vss}
 T {pair cascode bias diode: 1/20 lvt on the tail, 0.2 V across the pair at any input level} 760 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M29 W=20 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l138 lab=vbp1}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l139 lab=start_sense}
