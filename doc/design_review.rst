@@ -276,8 +276,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - size each op-amp so that the 95 % bound of a 300-sample sigma stays under 0.3 mV at ss_cold, and quote
        both netlists at the same corner with their bounds
      - 300-sample offset runs at ss_cold, schematic and extracted (Pranull recorded runs)
-     - open: OA1 extracted, 300 samples before the power-down change, gave 0.230 mV with a bound of 0.247 mV;
-       the schematic runs and OA2's are not made
+     - fixed: over 300 samples at ss_cold after the headroom redesign, OA1 reads 0.232 mV extracted and
+       0.231 mV on the schematic, OA2 0.228 and 0.244 mV; the highest 95 % bound is 0.262 mV (OA2,
+       schematic), with no resizing needed (Pranull recorded runs, Offset sigma over 300 samples)
    * - R34
      - OA1's fold-reference sink sat 41 mV above saturation at ss_cold, which left the pair 1.53 uA per side
        against 2.5 uA, and OA2's mirror sat 24 mV above it.
