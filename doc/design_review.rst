@@ -299,7 +299,8 @@ covering run has not been made yet; each such item is in signoff/pending.
      - cosmetic
      - ABBA strips, and the second rows reversed
      - LVS and the ratio_pair row
-     - open: not addressed in this design
+     - open for R01 and R02, whose strips still alternate one for one; OA1's mirror row is now in ABBA order
+       and its second folding row reversed
    * - R37
      - The merged slice sink was one wide device, whose corner threshold shift differs from its fingers'.
      - degrades margin
@@ -371,8 +372,9 @@ covering run has not been made yet; each such item is in signoff/pending.
      - the shift sized from the measured step so that the window is a little wider than a step; two checks in
        a row move the code
      - shift_window; rezero_still; the model's dither rate
-     - fixed: window 1.07 to 1.08 steps; the model still finds code changes while still with decision noise
-       (Pranull datasheet, Modes)
+     - open: the static window is 1.07 to 1.08 steps, but each shift settles with a time constant of about
+       0.45 us, so 0.5 us after its change a decision still carries about 2.7 mV of the previous shift and the
+       window at the decisions is about 0.6 of a step; rezero_still misses at ss_cold (signoff/pending)
    * - M5
      - The new rows as first planned added 34 to 74 core-minutes to CI.
      - degrades margin

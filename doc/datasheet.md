@@ -97,8 +97,12 @@ Raise idle after done in mode 1, while the sensor is at rest. The logic then che
    after the second check ends, and the next check starts two falling edges after the step, so one check
    takes 2 us and one move 8 us.
 
-The window of a check, the two shifts together, is 1.07 to 1.08 code steps wide at every corner, so a still
-null always has a code inside it. A step asked past code 0 or 63 is not made and raises fault. idle and hold
+The window of a check, the two shifts together, is 1.07 to 1.08 code steps wide at every corner once the shifts
+have settled (shift bench). Each shift settles with a time constant of about 0.45 us, though, and a decision
+comes 0.5 us after its shift changes, so at the decisions the window is only about 0.6 of a step. A still null
+near a window edge can then move the code and move it back: the idle bench at ss_cold moved the code twice in
+20 us of still checks (0 at tt and ff_hot), which misses the project's row of no change (Pranull signoff/pending).
+A step asked past code 0 or 63 is not made and raises fault. idle and hold
 reach the logic through two flops, and a check that either interrupts is dropped before it moves the code.
 The code no longer changes from the second falling clock edge after idle falls. While idle is high the
 output carries the checks' shifts (a half step either way, each 1 us), so lower idle before you read the
@@ -209,26 +213,27 @@ bench switches on with its own seeds (101 to 130).
 The search runs in Python as the logic runs it, over 10,000 draws with d uniform in -1 % to +1 % (seed 7).
 Each draw takes offsets and the R01/R02 ratio from the spreads, and each decision sees the comparator's
 offset, fresh decision noise, the kickback, and the share of the last step still settling (or the start-up
-error at the first decision). The table gives the parameters that the model bench printed in the CI run of
-commit c6956d8.
+error at the first decision). The table gives the parameters that the model bench printed at each corner on the
+circuits of commit 279d7f8 (`signoff sim signoff/pranull.toml model`), after the OA1 and OA2 headroom redesign
+and with the measured shifts.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Mean alpha step (%) | 0.1012 | 0.1013 | 0.1011 |
-| I0 (uA) | 100.17 | 99.79 | 101.81 |
+| I0 (uA) | 100.20 | 99.82 | 101.84 |
 | RF (kOhm) | 251.5 | 278.1 | 223.3 |
-| Code step RF (I0/2) times the alpha step (mV) | 12.74 | 14.05 | 11.49 |
+| Code step RF (I0/2) times the alpha step (mV) | 12.75 | 14.06 | 11.49 |
 | Noise gain at code 32 | 105.8 | 112.4 | 97.3 |
-| OA2 gain at vmid - 0.5 V and vmid + 0.5 V (dB) | 110.3, 110.2 | 110.0, 110.0 | 110.5, 110.2 |
-| Systematic offset OA1, OA2, comparator (mV) | -0.009, -0.021, -0.059 | -0.038, -0.022, 0.020 | 0.014, -0.016, -0.332 |
-| Offset sigma OA1, OA2, comparator (mV) | 0.172, 0.233, 1.48 | 0.184, 0.230, 1.46 | 0.168, 0.237, 1.50 |
+| OA2 gain at vmid - 0.5 V and vmid + 0.5 V (dB) | 112.1, 112.0 | 111.9, 111.9 | 111.5, 111.2 |
+| Systematic offset OA1, OA2, comparator (mV) | 0.002, -0.017, -0.059 | -0.011, -0.017, 0.020 | 0.012, -0.014, -0.332 |
+| Offset sigma OA1, OA2, comparator (mV) | 0.244, 0.235, 1.48 | 0.247, 0.233, 1.46 | 0.243, 0.238, 1.50 |
 | R01/R02 ratio sigma (%) | 0.135 | 0.135 | 0.135 |
-| Step time constant to 63 % (us) | 0.066 | 0.067 | 0.056 |
-| Share of a step left at the next decision (%) | -0.104 | -0.087 | -0.127 |
-| Start-up error at edge 10 (mV) | 0.06 | 0.17 | 0.19 |
-| Kickback (mV) | -0.09 | -0.03 | -0.13 |
-| Decision noise, 1 Hz to 100 MHz (mV rms) | 1.80 | 1.62 | 2.00 |
-| Model residual, mean and largest of 10,000 draws (mV) | -6.38, 18.97 | -7.03, 20.11 | -6.00, 22.38 |
+| Step time constant to 63 % (us) | 0.063 | 0.061 | 0.059 |
+| Share of a step left at the next decision (%) | -0.035 | -0.039 | -0.029 |
+| Start-up error at edge 10 (mV) | -0.02 | -0.08 | 0.12 |
+| Kickback (mV) | -0.024 | -0.028 | -0.019 |
+| Decision noise, 1 Hz to 100 MHz (mV rms) | 1.71 | 1.55 | 1.92 |
+| Model residual with rounding, mean and largest of 10,000 draws (mV) | 0.47, 14.22 | 0.55, 14.67 | 0.06, 13.13 |
 | Share of draws within 25 mV (%) | 100 | 100 | 100 |
 
 The histogram shows the model's residual over its draws at tt, with the whole chain's calibrations at tt
@@ -242,42 +247,45 @@ d in 0.01 % steps, the full linearity and the yield over 100,000 draws).
 
 ### Rounding, end check and re-zero
 
-The model also carries the modes that the logic gains with the half-step source, a copy Ih of the
-reference. During every decision of the search the output is moved down by s_down = RF Ih (Ih into node B),
-so the search keeps the last code whose output lies below +s_down, and the residual, read 5 us after done
-without the shift, lies within about half a step of vmid. A search that ends on code 0 makes one more
-decision at edge 40 with the shift down and raises fault when it sees the output above. On code 63 the shift
-is up, s_up = RF alpha(k) Ih with Ih into node A, and fault rises when the output is seen below.
+The model carries the modes too. During every decision of the search the output is moved down by
+s_down = RF Ih, so the search keeps the last code whose output lies below +s_down, and the residual, read 5 us
+after done without the shift, lies within about half a step of vmid. A search that ends on code 0 makes one
+more decision at edge 40 with the shift down and raises fault when it sees the output above. On code 63 the
+shift is up, s_up = RF alpha(k) Ih, and fault rises when the output is seen below. The bench measures both
+shifts with the shift bench (benches/shift.sp) at the code nearest the d = 0 null, and refers s_up to
+alpha = 1.
 
-While idle, each check is two decisions on consecutive edges, the first with the shift down and the second
-with it up. Both seen above ask for one step down, both seen below for one step up. The code moves when two
-checks in a row ask for the same step, the count restarts after each move, and the check after a move starts
-2 us late, so a check takes 2 us and a move two checks and 2 us. A step asked past code 0 or 63 is not made
-and raises fault. Every decision sees fresh decision noise, the comparator's offset and the kickback.
+While idle, each check is two decisions on consecutive edges, the first with the shift down and the second with
+it up, and the code moves when two checks in a row ask for the same step. The step lands 2 us after the check
+that asks for it and the next check starts 2 us after that, so a check takes 2 us and a move 8 us. Every
+decision sees fresh decision noise, the comparator's offset and the kickback. The shifts are taken as settled
+0.5 us after a change, because a shift current does not go through the slice handover that makes a code step
+ring. The agreement with the ideal law is the same sweep error with the offsets and OA2's gain error removed
+and alpha replaced by the straight line that fits the measured string best.
 
-Until pranull_analog has its shift pins, the bench takes both shifts as 0.535 of the measured step and prints
-a note that says so. model/decks/shift.sp then measures them from operating points at the code nearest the
-d = 0 null. The shifts are taken as settled 0.5 us after a change. A code step still rings at that time
-(43.5 % of it left at tt), but the ringing comes from the slice handover, which a shift current does not go
-through. The agreement with the ideal law is the same sweep error with the offsets and OA2's gain error
-removed and alpha replaced by the straight line that fits the measured string best.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Shifts down and up (mV), and the window in steps | 6.88, 6.89, 1.080 | 7.53, 7.53, 1.072 | 6.16, 6.16, 1.072 |
+| Residual with rounding, 99.73rd percentile of 10,000 draws (mV) | 11.14 | 11.11 | 11.15 |
+| Residual, largest of 10,000 draws (mV) | 14.22 | 14.67 | 13.13 |
+| Draws within 12 mV (%) | 99.90 | 99.92 | 99.93 |
+| Agreement with the transistor sweeps, and with the ideal law (mV) | 0.23, 4.17 | 0.22, 4.55 | 0.46, 3.60 |
+| Code changes per still check, 10,000 parts and 200 checks each | 0.019 | 0.015 | 0.028 |
+| Parts whose code changed during the still checks (%) | 37.3 | 30.2 | 48.3 |
+| d from 0 to +0.2 % without mismatch or noise: codes, checks, time to the new code | 4, 8, 30 us | 4, 8, 30 us | 4, 8, 30 us |
+| Parts on the new code within 40 us with noise (%), and the longest time | 97.8, 86 us | 98.2, 88 us | 97.1, 80 us |
+| Fault with d within +/-1 %, with the null inside the range, and a step or more beyond an end (%) | 0, 0, 100 | 0, 0, 100 | 0, 0, 100 |
 
-| Figure | tt |
-|---|---|
-| Residual, 99.73rd percentile of 10,000 draws (mV) | 11.13 |
-| Residual, mean and largest (mV) | 0.40, 14.56 |
-| Draws within 12 mV (%) | 99.87 |
-| Agreement with the transistor sweeps, and with the ideal law (mV) | 0.11, 4.60 |
-| Code changes per still check, 10,000 parts and 200 checks each | 0.022 |
-| Parts whose code changed during the still checks (%) | 40.3 |
-| Step of d from 0 to +0.2 % without mismatch or noise: codes, checks, time | 4, 8, 22 us |
-| Parts that reached the new code within 40 us with noise (%), and the longest time | 99.48, 72 us |
-| Fault with d within +/-1 %, with the null inside the range, and a step or more beyond an end (%) | 0, 0, 100 |
+At tt the bench also pairs the model with three whole-chain calibrations without mismatch. Both end on codes
+51, 32 and 12 at d = -1 %, 0 and +1 %, and the residuals differ by at most 0.16 mV (-5.42 against -5.32 mV,
+4.48 against 4.64 mV, 1.64 against 1.73 mV). The figures come from `signoff sim signoff/pranull.toml model` at
+each corner on the circuits of commit 279d7f8, which the CI run of that commit repeats.
 
-The figures are from `signoff sim signoff/pranull.toml model --corner tt` on the modelmodes branch, with both
-shifts at 0.535 of the step. Note that the re-zero moves the code of about 40 % of still parts at least once
-in 200 checks: the window is only 0.07 steps wider than a step, against 1.8 mV rms of noise at each decision.
-Without decision noise the share is 0.13 %.
+Note that the re-zero moves the code of a third to a half of still parts at least once in 200 checks. The
+window is only 0.07 to 0.08 steps wider than a step, against 1.5 to 1.9 mV rms of noise at each decision.
+Such a part moves between the two codes that lie nearest its null,
+so the residual when idle falls stays within the window, and each move kicks the output for about 2 us while
+the sensor rests.
 
 ## Loops and noise
 
