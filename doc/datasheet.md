@@ -258,9 +258,9 @@ alpha = 1.
 While idle, each check is two decisions on consecutive edges, the first with the shift down and the second with
 it up, and the code moves when two checks in a row ask for the same step. The step lands 2 us after the check
 that asks for it and the next check starts 2 us after that, so a check takes 2 us and a move 8 us. Every
-decision sees fresh decision noise, the comparator's offset and the kickback. The shifts are taken as settled
-0.5 us after a change, because a shift current does not go through the slice handover that makes a code step
-ring. The agreement with the ideal law is the same sweep error with the offsets and OA2's gain error removed
+decision sees fresh decision noise, the comparator's offset and the kickback. The model takes the shifts as
+settled 0.5 us after a change. The idle bench shows that they are not: about 2.7 mV of the previous shift is
+left at each decision, at every corner, so the model's still-check and follow figures below are optimistic. The agreement with the ideal law is the same sweep error with the offsets and OA2's gain error removed
 and alpha replaced by the straight line that fits the measured string best.
 
 | Figure | tt | ss_cold | ff_hot |
