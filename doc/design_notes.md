@@ -384,3 +384,12 @@ pairing row stays exposed to a null within about 0.2 mV of a rounding threshold.
 **Hold restart three edges late.** hold passes through two flops and the registered enable, so the analog
 restarts on the third falling edge after hold falls and done rises 12.8 us after it, not 10 us. This was
 kept: the start-up row holds at edge 10 after the restart, and the datasheet gives the 12.8 us.
+
+**Re-zero shifts slower than a decision.** The CI run of commit 279d7f8 moved the code twice during the still
+checks at ss_cold (rezero_still). The output before each decision of a check read about +0.2 mV and +9.5 mV at
+code 32, where the settled shifts give -3.1 mV and +11.9 mV: each shift settles with a time constant of about
+0.45 us, at every corner, and a decision comes 0.5 us after its shift changes, so the window at the decisions is
+about 0.6 of a step. At tt and ff_hot the d = 0 null happened to lie inside that narrower window, and at ss_cold
+it did before the OA1 and OA2 headroom redesign moved it by 0.6 mV. Not fixed in this design: the decisions
+need about 1.5 us after each shift change, or the up shift should be a sink from node B, as fast as the down
+shift, instead of a source into node A through OA1's loop.
