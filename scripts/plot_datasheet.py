@@ -16,6 +16,7 @@ from matplotlib.ticker import FormatStrFormatter, LogLocator, NullFormatter  # n
 import numpy as np  # noqa: E402
 
 RESIDUAL_LIMIT_MV = 25
+ROUNDED_LIMIT_MV = 12
 
 
 def read_columns(path, count):
@@ -255,6 +256,8 @@ def plot_residual(model_folder, calibrate_folder, target):
                      label=f"99.73rd percentile of |residual|, {percentile:.1f} mV" if sign == 1 else None)
         axis.axvline(sign * RESIDUAL_LIMIT_MV, color="tab:red", linewidth=1,
                      label=f"limit {RESIDUAL_LIMIT_MV} mV" if sign == 1 else None)
+        axis.axvline(sign * ROUNDED_LIMIT_MV, color="tab:red", linewidth=1, linestyle=":",
+                     label=f"rounded row {ROUNDED_LIMIT_MV} mV" if sign == 1 else None)
 
     # Set the transistor runs below the bars, one row for each imbalance.
     high = axis.get_ylim()[1]

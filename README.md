@@ -38,29 +38,41 @@ OA1's first stage, the 64 output slices, OA2, RF with CF and R01 with R02 are dr
 every whole-chain row simulates their extracted netlists (the slices with their parallel fingers merged by
 scripts/merge_fingers.py). The bias mirror, steering tree, trim segment and comparator are simulated from their
 schematics, with the estimated loads of the long nets between blocks and the poly bodies' substrate
-capacitance. Each figure below is from the CI run of commit c6956d8 (`.ci/run` on a fresh clone); the Pranull
-datasheet (Specification rows, Model and Drawn blocks) tabulates every corner.
+capacitance. Each figure below is from the CI run of commit 279d7f8 (`.ci/run` on a fresh clone); the Pranull
+datasheet (Specification rows, Modes, Model and Drawn blocks) tabulates every corner. Rows marked "project" are
+this design's own, beyond the specification.
 
 | Figure | Limit | Result | Run (configuration, bench, corner) |
 |---|---|---|---|
-| Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 14.75 mV at tt, 13.70 mV at ss_cold, 12.79 mV at ff_hot | signoff/pranull.toml, calibrate, each corner |
+| Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 7.96 mV worst (ss_cold), rounded to the nearest step | signoff/pranull.toml, calibrate, each corner |
+| Residual offset with rounding (project) | 12 mV | 7.96 mV | the same calibrate runs |
 | Calibration time after en | 40 us | 34.8 us | signoff/pranull.toml, calibrate, every corner |
-| Start-up error at the first decision | 1 mV | 0.62 mV | signoff/pranull.toml, startup, ss_cold |
+| Start-up error at the first decision (project) | 1 mV | 0.40 mV | signoff/pranull.toml, startup, ff_hot |
 | Code step within vmid +/- 0.5 V | 10 to 15 mV | 12.34 to 13.14 mV | signoff/pranull.toml, sweep, tt |
-| Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0006 % FS | signoff/pranull.toml, linearity, ss_cold |
-| Phase margin, OA1 and OA2 | 55 deg | 62.8 and 91.7 deg | signoff/pranull.toml, stability, ff_hot |
-| Output noise, 1 Hz to 1 kHz | 150 uV | 110.3 uV | signoff/pranull.toml, noise, ff_hot |
-| Offset drift, -20 C to 85 C | 30 mV | 1.14 mV | signoff/pranull.toml, drift, tt |
-| Supply current, vdd pin | 700 uA | 326.6 uA | signoff/pranull.toml, supply, tt |
-| OA1 and OA2 open-loop gain | 80 dB | 83.9 and 108.6 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ss_cold |
-| OA1, OA2 and comparator offset sigma | 0.3, 0.3, 3 mV | 0.180, 0.227, 1.10 mV | signoff/pranull.toml, offset benches, ss_cold and ff_hot |
-| Logic bench and flow | no failure, no negative slack | 706 checks, 0 failures; 0.143 ns hold slack | signoff/pranull.toml, logic and flow |
-| Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 64.7 deg, OA2 91.0 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
-| Model against the transistor code sweep | 10 mV | 0.36 mV | signoff/pranull.toml, model, ff_hot |
-| Residual predicted by the model, 99.73rd percentile of 10,000 draws | 25 mV | 18.01 mV | signoff/pranull.toml, model, ss_cold |
+| Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0005 % FS | signoff/pranull.toml, linearity, ss_cold |
+| Phase margin, OA1 and OA2 | 55 deg | 68.1 and 92.8 deg | signoff/pranull.toml, stability, ff_hot |
+| Output noise, 1 Hz to 1 kHz | 150 uV | 110.2 uV | signoff/pranull.toml, noise, ff_hot |
+| Offset drift, -20 C to 85 C | 30 mV | 2.17 mV | signoff/pranull.toml, drift, tt |
+| Supply current, vdd pin | 700 uA | 333.7 uA | signoff/pranull.toml, supply, tt |
+| OA1 and OA2 open-loop gain | 80 dB | 90.6 and 110.5 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ss_cold |
+| OA1, OA2 and comparator offset sigma, 30 samples | 0.3, 0.3, 3 mV | 0.245, 0.225, 1.13 mV | signoff/pranull.toml, offset benches, ss_cold and ff_hot |
+| Logic bench and flow | no failure, no negative slack | 3843 checks, 0 failures; 0.123 ns hold slack | signoff/pranull.toml, logic and flow |
+| Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 68.9 deg, OA2 92.2 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
+| Model against the transistor code sweep | 10 mV | 0.46 mV | signoff/pranull.toml, model, ff_hot |
+| Residual predicted by the model with rounding, 99.73rd percentile of 10,000 draws | 25 mV, and 12 mV (project) | 11.15 mV | signoff/pranull.toml, model, ff_hot |
+| Model against calibrations without mismatch at d = -1 %, 0, +1 % (project) | 1 mV, 0 codes | 0.16 mV, 0 codes | signoff/pranull.toml, model, tt |
+| Re-zero window, both shifts in code steps (project) | 1.01 to 1.15 | 1.072 to 1.081 | signoff/pranull.toml, shift, each corner |
+| Residual 40 us after d steps by +0.2 % while idle (project) | 12 mV | 4.40 mV | signoff/pranull.toml, idle, ss_cold |
+| Code changes over 20 us of still re-zero checks (project) | 0 | 2 at ss_cold, unmet; 0 at tt and ff_hot | signoff/pranull.toml, idle, each corner |
+| vdd current while held (project) | 1 uA | 0.239 uA | signoff/pranull.toml, hold, ff_hot |
+| Output after a hold against before it (project) | 1 mV | 0.12 mV | signoff/pranull.toml, hold, ff_hot |
+| Range fault: broken sensors keep one sign over the code range; flag with arm A open; no flag in range (project) | 0; high; low | 0 cases; high at edge 40.5; low in all 45 runs | signoff/pranull.toml, fault_ends (each corner), calibrate |
 
 The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing. The residual stretch is met on
-the transistors, and the noise stretch is not. signoff/pending, which CI prints, lists no open row.
+the transistors, and the noise stretch is not. signoff/pending, which CI prints, lists what is still open: the
+re-zero's still-check row, whose half-step shifts settle too slowly for a decision 0.5 us after each change
+(Pranull datasheet, Modes), and two layout findings of the design review (OA2's pair source bars, and R01 and
+R02 strips one for one).
 
 ## Quick start
 

@@ -57,7 +57,8 @@ high. Every decision is taken with the output moved half a step down (Modes, Rou
 code nearest the null and the residual offset lies within about half a step of vmid.
 
 The figure below is a calibration at tt with the sensor 0.5 % out of balance, without mismatch, which ends on
-code 21 with -10.0 mV of residual (`make calibrate` at commit 604fe57, whose circuits are unchanged since).
+code 22 with +3.05 mV of residual (`make calibrate` on the circuits of commit 279d7f8). Without the rounding it
+would have kept code 21, 9.6 mV below vmid.
 
 ![Start-up calibration at tt](calibration.png)
 
@@ -136,59 +137,89 @@ With no bridge current (the bridge top open) the output holds only the offsets (
 code moves, and the search ends at an end only when they exceed the comparator's resolution. About one part in
 eight then ends mid-range without a fault, so this case is not always flagged.
 
+### Mode figures
+
+Every figure is from the CI run of commit 279d7f8, without mismatch unless the row says otherwise. The idle bench
+calibrates at d = 0, raises idle at 44 us, steps d to +0.2 % at 64 us through a bench switch in the sensor,
+lowers idle at 100 us and reads the residual at 104 us. The hold bench calibrates at d = 0 and holds from 48 us
+to 64 us.
+
+| Row (project) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Re-zero window, both shifts in code steps (shift bench) | 1.01 to 1.15 | 1.081 | 1.072 | 1.073 |
+| Residual 40 us after the step of d, with the code moved by 4 (idle bench) | at most 12 mV | 3.98 mV | 4.40 mV | 3.82 mV |
+| Code changes over 20 us of still checks (idle bench) | 0 | 0 | 2, unmet | 0 |
+| vdd current while held, 5 us to 15 us after hold rises (hold bench) | at most 1 uA | 0.086 uA | 0.131 uA | 0.239 uA |
+| Output after done rises again, against before the hold (hold bench) | at most 1 mV | 0.04 mV | 0.03 mV | 0.12 mV |
+| Cases of arm A open, arm B open and d = +/-4 % whose output changes sign from code 0 to 63 (fault_ends) | 0 | 0 | 0 | 0 |
+| fault 0.5 us after edge 40 with arm A open (calibrate) | high | high | | |
+| fault after every calibration at d = -1 %, 0 and +1 %, 5 samples (calibrate) | low | low | low | low |
+
+With arm B open, or arm A open, the output sits 0.8 to 1.0 V from vmid at both end codes, and with d = +4 % or
+-4 % it stays 0.54 to 0.68 V beyond vmid at the nearer end (fault_ends). The hold current falls from 1.02 uA at
+ff_hot before this design: the bias mirror's input gate PMOS (8/0.35 instead of 4/0.15) and two inverter PMOS
+devices in OA1 (1/0.35) no longer leak, the comparator's output PMOS is 2/0.35, and node B and OA1's mirror gate
+are pulled to vss while the analog is off, which ends a tail of tens of microseconds.
+
+The re-zero after the step at tt, with the code, idle, and the checks' half-step shifts on the output:
+
+![Re-zero while idle at tt](rezero.png)
+
 ## Specification rows
 
-Every figure below is from the CI run of commit c6956d8 (`.ci/run` on a fresh clone, which runs `signoff run`
+Every figure below is from the CI run of commit 279d7f8 (`.ci/run` on a fresh clone, which runs `signoff run`
 on every configuration in signoff/), read from its spec/table.md and run logs. Worst is over the corners
 named, and over 5 or 30 mismatch samples where the row asks for them. Corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 "Extracted core" means the drawn blocks from their extracted netlists and the rest from schematics, which
-signoff prints as "met on the schematic".
+signoff prints as "met on the schematic". Project rows are this design's own, beyond the specification.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Residual output offset after calibration, d = -1 % to +1 %, mismatch | at most 25 mV | 14.75 mV | tt, d = -1 %, sample 2 | extracted core | met (stretch of 15 met) |
+| Residual output offset after calibration, d = -1 % to +1 %, mismatch | at most 25 mV | 7.96 mV | ss_cold, d = 0, sample 4 | extracted core | met (stretch of 15 met) |
+| Residual with rounding, the same runs | at most 12 mV | 7.96 mV | ss_cold, d = 0, sample 4 | extracted core | met (project row) |
 | Calibration done after en, 1 MHz clock | at most 40 us | 34.80 us | every run | extracted core | met |
-| Start-up over by edge 10, code 32 on the pins | at most 1 mV | 0.62 mV | ss_cold, d = +1 %, sample 1 | extracted core | met (project row) |
-| Nonlinearity over +/-2 % dR/R, share of full scale | at most 0.1 % | 0.00057 % | ss_cold | extracted core | met |
+| Start-up over by edge 10, code 32 on the pins | at most 1 mV | 0.40 mV | ff_hot, d = +1 %, sample 1 | extracted core | met (project row) |
+| Nonlinearity over +/-2 % dR/R, share of full scale | at most 0.1 % | 0.00045 % | ss_cold | extracted core | met |
 | Smallest signed code step within vmid +/- 0.5 V | at least 10 mV | 12.34 mV | tt | extracted core | met |
 | Largest signed code step within vmid +/- 0.5 V | at most 15 mV | 13.14 mV | tt | extracted core | met |
-| Phase margin of OA1 in the INIC loop | at least 55 deg | 62.8 deg | ff_hot | extracted core | met |
-| Phase margin of OA2 in the transimpedance loop | at least 55 deg | 91.7 deg | ff_hot | extracted core | met |
-| Output noise 1 Hz to 1 kHz, .noise | at most 150 uV | 110.3 uV | ff_hot | extracted core | met (stretch of 80 missed) |
-| Offset drift -20 C to 85 C, code held from 27 C, mismatch | at most 30 mV | 1.14 mV | tt, sample 2 | extracted core | met |
-| Supply current after calibration, vdd pin alone | at most 700 uA | 326.6 uA | tt | extracted core | met |
-| OA1 open-loop gain, taps 0, 31 and 63 | at least 80 dB | 83.9 dB | ss_cold | extracted core | met |
-| OA2 open-loop gain, output at vmid and vmid +/- 0.5 V | at least 80 dB | 108.6 dB | ss_cold | extracted core | met |
-| OA1 offset sigma, 30 samples | at most 0.3 mV | 0.180 mV | ss_cold | extracted core | met |
-| OA2 offset sigma, 30 samples | at most 0.3 mV | 0.227 mV | ss_cold | extracted core | met |
-| Comparator offset sigma, 30 samples | at most 3 mV | 1.10 mV | ff_hot | schematic | met |
-| Lowest iref pin voltage from the first decision on | at least 0.2 V | 0.723 V | ss_cold, d = -1 %, sample 1 | extracted core | met (project row) |
-| Model against transistors, code sweep within vmid +/- 0.5 V at d = -1 %, 0, +1 % | at most 10 mV | 0.36 mV | ff_hot | model and extracted core | met |
-| Residual predicted by the model, 99.73rd percentile of 10,000 draws | at most 25 mV | 18.01 mV | ss_cold | model | met |
+| Phase margin of OA1 in the INIC loop | at least 55 deg | 68.1 deg | ff_hot | extracted core | met |
+| Phase margin of OA2 in the transimpedance loop | at least 55 deg | 92.8 deg | ff_hot | extracted core | met |
+| Output noise 1 Hz to 1 kHz, .noise | at most 150 uV | 110.2 uV | ff_hot | extracted core | met (stretch of 80 missed) |
+| Offset drift -20 C to 85 C, code held from 27 C, mismatch | at most 30 mV | 2.17 mV | tt, sample 5 | extracted core | met |
+| Supply current after calibration, vdd pin alone | at most 700 uA | 333.7 uA | tt | extracted core | met |
+| OA1 open-loop gain, taps 0, 31 and 63 | at least 80 dB | 90.6 dB | ss_cold | extracted core | met |
+| OA2 open-loop gain, output at vmid and vmid +/- 0.5 V | at least 80 dB | 110.5 dB | ss_cold | extracted core | met |
+| OA1 offset sigma, 30 samples | at most 0.3 mV | 0.245 mV | ss_cold | extracted core | met |
+| OA2 offset sigma, 30 samples | at most 0.3 mV | 0.225 mV | ff_hot | extracted core | met |
+| Comparator offset sigma, 30 samples | at most 3 mV | 1.13 mV | ff_hot | schematic | met |
+| Lowest iref pin voltage from the first decision to the residual read | at least 0.2 V | 0.722 V | ss_cold, d = -1 %, sample 1 | extracted core | met (project row) |
+| Model against transistors, code sweep within vmid +/- 0.5 V at d = -1 %, 0, +1 % | at most 10 mV | 0.46 mV | ff_hot | model and extracted core | met |
+| Residual predicted by the model, 99.73rd percentile of 10,000 draws, with rounding | at most 25 mV, and 12 mV | 11.15 mV | ff_hot | model | met (12 mV is a project row) |
+| Model against calibrations without mismatch at tt, residual and final code | at most 1 mV, 0 codes | 0.16 mV, 0 | tt | model and extracted core | met (project rows) |
 | Calibration logic bench, failures | at most 0 | 0 | Icarus | logic | met |
-| Calibration logic bench, checks | at least 64 | 706 | Icarus | logic | met |
-| Logic after the stock flow, setup slack | at least 0 ns | 297.7 ns | slow corner | flow | met |
-| Logic after the stock flow, hold slack | at least 0 ns | 0.143 ns | fast corner | flow | met |
+| Calibration logic bench, checks | at least 64 | 3843 | Icarus | logic | met |
+| Logic after the stock flow, setup slack | at least 0 ns | 296.4 ns | slow corner | flow | met |
+| Logic after the stock flow, hold slack | at least 0 ns | 0.123 ns | fast corner | flow | met |
 | Logic after the stock flow, route violations | at most 0 | 0 | | flow | met |
 
-The worst figures of the main rows at each corner:
+The rows of the modes are in the Modes section above. The worst figures of the main rows at each corner:
 
 | Corner | Residual (mV) | Start-up error (mV) | Output noise (uV rms) | Model agreement (mV) | Model residual (mV) |
 |---|---|---|---|---|---|
-| tt | 14.75 | 0.43 | 106.4 | 0.11 | 17.17 |
-| ss_cold | 13.70 | 0.62 | 102.1 | 0.09 | 18.01 |
-| ff_hot | 12.79 | 0.53 | 110.3 | 0.36 | 16.37 |
+| tt | 6.85 | 0.26 | 106.1 | 0.23 | 11.14 |
+| ss_cold | 7.96 | 0.28 | 101.4 | 0.22 | 11.11 |
+| ff_hot | 4.83 | 0.40 | 110.2 | 0.46 | 11.15 |
 
-Every transistor residual is negative (from -14.75 to -0.57 mV), as the search intends. The noise figure is a
+With rounding the transistor residuals lie on both sides of vmid, from -6.85 to +7.96 mV. The noise figure is a
 `.noise` analysis of the whole chain. The kit's res_high_po model in the combined models that the benches
 load has a noisy body, so RF, OA2's degeneration resistors and OA1's zero resistor are in it. The model bench
 checks this at every corner: RF's own noise density in .noise equals 4kTR to within 0.0001 %.
 
-The offset sigmas come from the extracted netlists, where each finger draws its own mismatch, and are lower
-than the schematic's 0.251 mV (OA1) and 0.283 mV (OA2) at ff_hot. The kit scales each device's mismatch by
-its own area, so both netlists model the same spread, and an estimate from 30 samples is itself uncertain by
-about 13 %.
+The offset sigmas come from the extracted netlists, where each finger draws its own mismatch. An estimate from
+30 samples is itself uncertain by about 13 %, so each op-amp also ran 300 samples at ss_cold on both netlists:
+OA1 reads 0.232 mV extracted and 0.231 mV on the schematic, OA2 0.228 and 0.244 mV, and the highest one-sided
+95 % bound of the true sigma is 0.262 mV (Pranull recorded runs, Offset sigma over 300 samples).
 
 ## Model
 
@@ -290,9 +321,8 @@ the sensor rests.
 ## Loops and noise
 
 Each loop is broken at its op-amp's input with the other loop closed, at the d = 0 null. At tt OA1 crosses
-over at 871 kHz with 66.0 degrees of margin and OA2 at 656 kHz with 92.9 degrees (stability bench at tt, run
-by `make plots` on the circuits of commit cd0220d). The worst margins are at
-ff_hot (table above).
+over at 1.13 MHz with 72.8 degrees of margin and OA2 at 667 kHz with 95.1 degrees (stability bench at tt in the
+CI run of commit 279d7f8). The worst margins are at ff_hot (table above).
 
 ![Loop gain and phase of OA1 and OA2 at tt](loop_gain.png)
 
@@ -302,10 +332,11 @@ The output noise density at the d = 0 null comes from the noise bench's .noise a
 
 The plots are written by scripts/plot_datasheet.py. `make plots` reruns their runs: the sweep bench at the
 three corners, the calibrate bench at tt (d = 0.5 % without mismatch, and d = -1 %, 0 and +1 % with 5 samples),
-the stability and noise benches at tt, and the model bench at tt. The transistor plots were drawn by
-`make plots` on the circuits of commit cd0220d, which this landing leaves unchanged. The residual histogram
-was drawn by the same script from the model bench at tt and the calibrate runs at tt of the CI run of commit
-c6956d8.
+the stability and noise benches at tt, and the model bench at tt. For this landing the script drew the loop
+gain, the noise density, the re-zero and the residual histogram from the runs of the CI run of commit 279d7f8
+(stability, noise and idle at tt, the model bench at tt and the 15 calibrate runs at tt), and the calibration
+and the code sweep from `signoff sim` runs of the calibrate bench (tt, d = 0.5 %) and the sweep bench (three
+corners) on the circuits of that commit. `make plots` itself was not run end to end.
 
 ## Drawn blocks
 
@@ -315,8 +346,8 @@ with that block extracted and the rest from schematics. Figures from the same CI
 
 | Configuration | Cells | Area (um2) | Wiring (fF) | Phase margin tt / ss_cold / ff_hot (deg) | Verdict |
 |---|---|---|---|---|---|
-| signoff/oa1.toml | oa1_core, output_slice | 71,592 and 293 | 4,913 and 61 | OA1 66.7 / 66.6 / 64.7 | PASS |
-| signoff/oa2.toml | oa2 | 20,325 | 2,308 | OA2 92.3 / 93.8 / 91.0 | PASS, layout fault caught |
+| signoff/oa1.toml | oa1_core, output_slice | 83,524 and 293 | 6,660 and 61 | OA1 73.7 / 76.1 / 68.9 | PASS |
+| signoff/oa2.toml | oa2 | 20,325 | 2,308 | OA2 94.5 / 96.8 / 92.2 | PASS, layout fault caught |
 | signoff/tia_feedback.toml | tia_feedback | 3,980 | 34 | OA2 94.9 / 97.0 / 93.4 | PASS |
 | signoff/ratio_pair.toml | ratio_pair | 49,795 | 335 | OA1 69.4 / 69.8 / 67.1 | PASS |
 
@@ -347,8 +378,9 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 ## Supply and power-down
 
-The supply bench reads the IP's own vdd pin while it calibrates. After done it draws 326.6 uA at tt, of which
-110 uA are the bridge current and the reference. With en low every block is off: the bias mirror parks its
-gates, oa1_core parks gp at vdd and gn at vss, and the comparator holds out low. The supply bench also prints
-the current with vdd final and en still low (`idd_en_low_ua`), 0.36 uA at tt. Both figures are from the CI run
-of commit c6956d8.
+The supply bench reads the IP's own vdd pin while it calibrates. After done it draws 333.7 uA at tt, of which
+110 uA are the bridge current and the reference and about 4 uA the half-step source. With en low, or while
+held, every block is off: the bias mirror parks its gates, oa1_core parks gp at vdd and gn at vss and holds its
+mirror gate at vss, node B is pulled to vss, and the comparator holds out low. Held with the clock running, the
+vdd pin draws 0.086 uA at tt and 0.239 uA at ff_hot (Modes, Mode figures). The figures are from the CI run of
+commit 279d7f8.
