@@ -34,7 +34,6 @@ STILL_CHECKS = 200
 FOLLOW_STEP = 0.002
 FOLLOW_CHECKS = 40
 FOLLOW_LIMIT_US = 40
-END_SPAN = 0.02
 
 # half-step shifts at the null code
 SHIFT = ROOT / "benches" / "shift.sp"
@@ -345,8 +344,16 @@ def follow(p, count=10000, checks=FOLLOW_CHECKS, seed=23):
     return quiet, float(np.mean(within)), float(np.mean(~reached)), largest
 
 
+def end_span(alpha):
+    """Half-width of the imbalance draws for the fault rates, half as wide again as the trim window."""
+    ends = np.asarray(alpha)[[0, -1]]
+    return 1.5 * float(np.max(np.abs((1 - ends) / (1 + ends))))
+
+
 def fault_rates(p, count=10000, seed=19):
     """Share of drawn parts that raise fault: d within +/-1 %, nulls inside the trim range, nulls a step beyond.
+
+    The second draws span the trim window and half as much again on each side, whatever the step.
 
     A null's distance beyond an end, in steps, is the end code's settled output on that part over the step.
     """
@@ -354,7 +361,8 @@ def fault_rates(p, count=10000, seed=19):
     d = rng.uniform(-pranull.IMBALANCE, pranull.IMBALANCE, count)
     _, _, in_spec = pranull.drawn_search(p, d, rng)
 
-    d = rng.uniform(-END_SPAN, END_SPAN, count)
+    span = end_span(p.alpha)
+    d = rng.uniform(-span, span, count)
     part = pranull.mismatch(p, count, rng)
     noise = p.noise * rng.standard_normal((pranull.BITS + 1, count))
     code, _ = pranull.search(p, d, part, noise)

@@ -551,6 +551,14 @@ class Derivations(unittest.TestCase):
 
 
 class BenchFigures(unittest.TestCase):
+    def test_end_span(self):
+        # the window's ends at alpha(0) and alpha(63), and half as much again; a doubled step doubles it nearly
+        alpha = ideal().alpha
+        edge = max(abs((1 - alpha[0]) / (1 + alpha[0])), abs((1 - alpha[63]) / (1 + alpha[63])))
+        print("fault draws: span 1.5 times the trim window, for any step")
+        self.assertAlmostEqual(bench.end_span(alpha), 1.5 * edge, places=12)
+        self.assertGreater(bench.end_span(1 + 2 * (alpha - 1)), 1.9 * bench.end_span(alpha))
+
     def test_quiet_part(self):
         p = rounding()
         print("bench figures: a quiet ideal part is still, follows in 8 checks and 30 us, and faults only beyond")
