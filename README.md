@@ -103,12 +103,16 @@ make test
 
 This runs the model's tests, builds the leaf-cell netlists, the generated arrays, the layouts and the d_cosim
 library, runs `signoff run` on every configuration in signoff/, prints signoff/pending and ends with a
-`passed, failed` line. On the 8-core machine, `.ci/run` on a fresh clone of commit c6956d8 took 46.0 minutes
-of wall time (286 CPU-minutes of user time), over the 30-minute aim. The datasheet plot runs shared the machine
-during part of its first 15 minutes. The whole-chain configuration takes most of it: 45 calibration and 45 start-up runs of
-81 to 127 s of wall time each on the extracted core, the code sweep, which runs again for the planted tree
-fault, and the model bench (about 12 CPU-minutes at each corner, most of it in its own code sweeps), which runs
-again for the planted segment fault.
+`passed, failed` line. On the 8-core machine, `.ci/run` on a fresh clone of commit 279d7f8 took 71.9 minutes
+of wall time, over the 30-minute aim and over an hour. For its
+first 28 minutes a 300-sample offset record shared two of the eight cores. That run ended with 4 configurations
+passed and pranull failed, for two reasons that the later commits address but that no further whole CI run
+has checked: rezero_still missed at ss_cold and was not yet in signoff/pending, and the planted segment fault
+voided the model bench (its fault-rate draws found no null beyond the wider trim range) instead of failing the
+rounded residual row. The whole-chain configuration takes most of the time: 45 calibration and 45 start-up runs
+of 144 to 325 s of wall time each on the loaded machine, the model bench at three corners (about 15 minutes of
+wall time each), which runs again for the planted segment fault, and the idle and hold transients at three
+corners.
 
 ## What you need
 
