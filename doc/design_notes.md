@@ -356,6 +356,13 @@ spends about 12 CPU-minutes at each corner, 7 of them in its three code sweeps, 
 stepping. Sweeping only the window's codes and running the sweeps side by side keeps each model run near 3.5
 minutes of wall time, but the sweeps cannot be dropped, since they are what the model is compared with.
 
+**The planted segment fault voided the model bench.** In the CI run of commit 279d7f8 the model bench stopped
+with an error under the planted segment fault, so the rounded residual row gave no value and the fault counted
+as not caught. Its fault-rate draws spanned d = +/-2 %, and with the step doubled the trim range reaches about
+3.2 %, so no drawn null lay beyond it. The draws now span the trim window and half as much again, from the
+string's measured alpha. A scratch copy with the fault then ran the bench to the end at tt, and the rounded
+residual read 21.86 mV against 12 mV.
+
 ## Modes
 
 **A re-zero step after idle fell.** The first re-zero logic moved the code on the falling edge that ended a
