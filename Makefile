@@ -96,7 +96,7 @@ plots: all
 	  $(PLOTS)/sweep/spec/sweep/ff_hot
 	@echo "plots: calibration transient at tt, d = 0.5 %"
 	signoff sim signoff/pranull.toml calibrate --corner tt --samples 0 --at imbalance=0.005 --at arm_a_scale=1 --out $(PLOTS)/calibration
-	$(PLOT) calibration $(PLOTS)/calibration/spec/calibrate/tt_imbalance_0.005/calibrate.txt
+	$(PLOT) calibration $(PLOTS)/calibration/spec/calibrate/tt_arm_a_scale_1.0_imbalance_0.005/calibrate.txt
 	@echo "plots: loop gain and output noise at tt"
 	signoff sim signoff/pranull.toml stability noise --corner tt -j 2 --out $(PLOTS)/small_signal
 	$(PLOT) loop-gain $(PLOTS)/small_signal/spec/stability/tt
