@@ -136,7 +136,7 @@ corners.
 | code_in[5:0] | input | code on pins (mode 0) |
 | bridge, arm_a, arm_b | analog | bridge top, node A, node B |
 | vout | output | transimpedance output |
-| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held; vout still settles when done rises, since the final code and the move of Ih to vmid come on that edge: read it 5 us after done, where the residual rows read it |
 | hold | input | high: the analog powers down and the code is kept; falling: the analog restarts with the kept code |
 | idle | input | high after done in mode 1, with the sensor at rest: background re-zero |
 | fault | output | the null lies outside the trim range; cleared by en low |
@@ -149,7 +149,9 @@ the output was above mid-rail, and applies the next trial code on that edge. don
 after edge 35, at most 35.5 us after en, and the code then holds while en stays high. During every decision
 a half-step current (Ih, about I0/3680) flows into node B and moves the output down by half a step, so the
 search keeps the code nearest the null and the residual lies within about half a step of vmid. Ih is steered
-to vmid at done. Every calibration run starts with vdd ramping from zero, and en rises once vdd is final.
+to vmid at done. vout still settles when done rises, since the final code and the move of Ih to vmid come on
+that edge; read it 5 us after done, where the residual rows read it. Every calibration run starts with vdd
+ramping from zero, and en rises once vdd is final.
 
 ## Modes
 

@@ -41,7 +41,7 @@ blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spic
 | code_in[5:0] | input | code on pins (mode 0) |
 | bridge, arm_a, arm_b | analog | bridge top, node A, node B |
 | vout | output | transimpedance output |
-| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held |
+| code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held; vout still settles when done rises, since the final code and the move of Ih to vmid come on that edge: read it 5 us after done, where the residual rows read it |
 | hold | input | high: analog powered down, code kept; falling: restart with the kept code (Modes) |
 | idle | input | high after done in mode 1, sensor at rest: background re-zero (Modes) |
 | fault | output | the null lies outside the trim range; en low clears it (Modes) |
@@ -53,7 +53,8 @@ the clock counts nine rising edges. The comparator decides on rising edges 10, 1
 (bits 5 to 0), so each trial code settles for 4.5 us. The logic samples each decision on the next falling
 edge, clears the trial bit when the output was above mid-rail, and applies the next trial code on that edge.
 done rises on the falling edge after edge 35, at most 35.5 us after en, and the code then holds while en stays
-high. Every decision is taken with the output moved half a step down (Modes, Rounding), so the search keeps the
+high. vout still settles when done rises, since the final code and the move of Ih to vmid come on that edge;
+read it 5 us after done, where the residual rows read it. Every decision is taken with the output moved half a step down (Modes, Rounding), so the search keeps the
 code nearest the null and the residual offset lies within about half a step of vmid.
 
 The figure below is a calibration at tt with the sensor 0.5 % out of balance, without mismatch, which ends on
@@ -112,7 +113,7 @@ output.
 ### Hold
 
 Raise hold to power the analog down while the logic keeps its code, for instance between samples of a
-wearable. The logic lowers its analog enable on the second falling edge after hold rises, drops any decision
+wearable. The logic lowers its analog enable on the third falling edge after hold rises, drops any decision
 or check in progress, and lowers done. When hold falls, the analog restarts on the third falling edge after
 it, with the kept code, and done rises 10 rising edges later, 12.8 us after hold falls. A hold during the
 search stops it, and the search restarts from code 32 when hold falls. The comparator forces its output low
