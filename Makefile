@@ -132,6 +132,11 @@ records: all
 	signoff sim benches/records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_merged
 	signoff sim benches/oa1_records.toml slice_sink --corner tt,ss_cold,ff_hot --out $(RECORDS)/slice_sink_fingers
 	signoff sim benches/records.toml bias_margin --schematic --corner ss_cold --out $(RECORDS)/bias_margin
+	signoff sim benches/records.toml stability --corner $(CROSSINGS) -j 3 --out $(RECORDS)/stability_crossings
+	signoff sim benches/records.toml stability --corner ff_hot,ss_cold_low_passives --at cpin=2p,3p,4p,5p,10p \
+	  --at code=63 -j 3 --out $(RECORDS)/stability_pin_capacitance
+	signoff sim benches/records.toml stability --corner ff_hot,ss_cold_low_passives --samples 16 --at code=63 -j 3 \
+	  --out $(RECORDS)/stability_mismatch
 
 # Model records outside CI: residual against d in 0.01 % steps, full linearity and yield at each corner, and the
 # model beside calibrations without mismatch at the same d.

@@ -1,9 +1,14 @@
-Pranull loop stability, each loop broken at its op-amp input
-* Each break is a huge inductor that keeps the operating point and an injection through a huge capacitor.
-* A loop not under test has its breaks shorted by tiny inductors and its injections cut by tiny capacitors.
-* OA2 is broken at both inputs with a differential injection. Breaking node B alone would leave node A
-* driving OA2's other input, a positive path through the bridge that no longer meets OA2's own feedback.
+Pranull loop stability, each loop broken by double injection
+* Middlebrook's double injection: at each break a series voltage source and a shunt current source, one
+* driven at a time, so the op-amp's input or output loading stays on the node it loads. With Tv = -vy/vx
+* (voltage injected between the driving side y and the loaded side x) and Ti = iy/ix (current injected at y,
+* iy into the driving side, ix into the loaded side), the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2).
+* OA1 breaks at its inverting input, its only input inside the INIC loop, with node A driving it.
+* OA2 breaks at its output, which all of its feedback passes through, with OA2 driving vout.
+* A loop not under test stays closed: its sources carry no signal.
 .param code=32 imbalance=0
+* capacitance that a sensor bonded through pads adds on each of bridge, arm_a and arm_b; none in the rows
+.param cpin=0
 .include benches/analog_fixture.spice
 
 * leaf cells, for the configurations that supply only their drawn ones
@@ -18,35 +23,34 @@ Pranull loop stability, each loop broken at its op-amp input
 .include build/xschem/comparator.spice
 
 xdut vdd 0 vmid iref en clk bridge arm_a arm_b vout code0 code1 code2 code3 code4 code5 comp
-+ sense_a plus_b minus_b shift_up shift_down pranull_loops
++ sense_a oa2_out shift_up shift_down pranull_loops
 
-* OA1 break at its inverting input
-lbreak_a arm_a sense_a 1n
-cinject_a inject_a sense_a 1e-18
-vinject_a inject_a 0 dc 0 ac 1
+cpin_bridge bridge 0 {cpin}
+cpin_arm_a arm_a 0 {cpin}
+cpin_arm_b arm_b 0 {cpin}
 
-* OA2 break at both inputs
-lbreak_plus arm_a plus_b 1n
-cinject_plus inject_plus plus_b 1e-18
-vinject_plus inject_plus 0 dc 0 ac 0.5
-lbreak_minus arm_b minus_b 1n
-cinject_minus inject_minus minus_b 1e-18
-vinject_minus inject_minus 0 dc 0 ac 0.5 180
+* OA1 break: x = OA1's inverting input, y = node A
+vbreak_a sense_a arm_a dc 0 ac 0
+iinject_a 0 arm_a dc 0 ac 0
+
+* OA2 break: x = vout, y = OA2's output
+vbreak_b vout oa2_out dc 0 ac 0
+iinject_b 0 oa2_out dc 0 ac 0
 
 .control
 set num_threads=1
-* Use Sparse rather than KLU. With KLU, gmin and source stepping failed at ss_cold, and the transient that
-* ngspice then falls back to ends with every bias off, since the 1 GH breaks are in place.
 option itl1=1000
-* Pivot on larger entries than Sparse's default. With the 1 GH and 1 F breaks the default pivoting loses
-* precision on some extracted netlists and scatters the loop phase by tens of degrees near crossover.
-option pivrel=0.01
 
 * OA1 in the INIC loop, OA2 closed
-alter lbreak_a inductance = 1e9
-alter cinject_a capacitance = 1
+alter @vbreak_a[acmag] = 1
 ac dec 40 10 1g
-let loop = -v(arm_a)/v(sense_a)
+let tv = -v(arm_a)/v(sense_a)
+alter @vbreak_a[acmag] = 0
+alter @iinject_a[acmag] = 1
+ac dec 40 10 1g
+let ix = -i(vbreak_a)
+let ti = (1 - ix)/ix
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 * keep the loop for the datasheet plot
@@ -63,17 +67,18 @@ let dc_gain_a = loop_db[0]
 echo "oa1_crossover_hz = $&crossing_a"
 echo "oa1_loop_dc_db = $&dc_gain_a"
 echo "pm_oa1_deg = $&margin_a"
-destroy all
+alter @iinject_a[acmag] = 0
 
 * OA2 in the transimpedance loop, OA1 closed
-alter lbreak_a inductance = 1e-9
-alter cinject_a capacitance = 1e-18
-alter lbreak_plus inductance = 1e9
-alter cinject_plus capacitance = 1
-alter lbreak_minus inductance = 1e9
-alter cinject_minus capacitance = 1
+alter @vbreak_b[acmag] = 1
 ac dec 40 10 1g
-let loop = -(v(arm_a) - v(arm_b))/(v(plus_b) - v(minus_b))
+let tv = -v(oa2_out)/v(vout)
+alter @vbreak_b[acmag] = 0
+alter @iinject_b[acmag] = 1
+ac dec 40 10 1g
+let ix = -i(vbreak_b)
+let ti = (1 - ix)/ix
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata loop_oa2.txt loop_db loop_deg

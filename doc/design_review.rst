@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases
 through it at the worst corner, with real loads and parasitics, and reported only faults that they could show.
 A second reading of the plan added S1 and S2, a review of the first landed design added R23 to R32, a review
-of the third landing added R33 to R42, and a review of the plan's modes added M1 to M6. The table keeps each finding's failing case, its severity, the fix or the reason for none, the test or run that
+of the third landing added R33 to R42, a later finding added R43, and a review of the plan's modes added M1 to M6. The table keeps each finding's failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its state in this design. No limit of the specification was eased. A state of "open" means the
 covering run has not been made yet; each such item is in signoff/pending.
 
@@ -344,6 +344,13 @@ covering run has not been made yet; each such item is in signoff/pending.
      - the row's text says what the bench reads
      - README and datasheet
      - fixed; the R27 entry above now gives the model's start-up term
+   * - R43
+     - The stability bench's break moved OA1's input capacitance off node A and read 10 degrees high; one
+       crossing had 53 degrees.
+     - blocks a row
+     - double injection; 33 kOhm zero resistor
+     - stability; phase_margin_oa1_low_passives
+     - fixed
    * - M1
      - A re-zero row that stepped d by 0.4 % asked for eight codes, not four.
      - blocks a row

@@ -328,21 +328,24 @@ proc pair {row cx yb} {
     pin $row pair_n [expr {$f + 31 * $pitch}] $yb2 m2
 }
 
-# Zero resistor, laid on its side
+# Zero resistor, laid on its side; its length is the schematic's R1
+set r1_length 100
+proc r1_halfwidth {} { global r1_length; return [expr {$r1_length / 2.0 + 2.73}] }
 proc resistor {row cx yb} {
+    global r1_length
     set cy [expr {$yb + 1.065}]
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set p w 1
     dict set p wmax 1
-    dict set p l 60
+    dict set p l $r1_length
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R1 {*}$p
     select cell R1
     rotate 90
     select clear
     place R1 $cx $cy
     foreach {net side} {miller -1 gp 1} {
-        set x [expr {$cx + $side * 31.0}]
+        set x [expr {$cx + $side * ($r1_length / 2.0 + 1.0)}]
         via1 $x $cy
         rect m2 [expr {$x - 0.2}] [expr {$cy - 0.2}] [expr {$x + 0.2}] [expr {$cy + 0.2}]
         pin $row $net $x $cy m2
@@ -369,7 +372,7 @@ proc cap_halfwidth {size} { return [expr {$size / 2.0 + 1.43}] }
 proc item_halfwidth {item} {
     switch $item {
         PAIR { return [pair_halfwidth] }
-        R1 { return 32.73 }
+        R1 { return [r1_halfwidth] }
         C1 { return [cap_halfwidth 56] }
         C2 { return [cap_halfwidth 34] }
         default { return [mos_halfwidth $item] }

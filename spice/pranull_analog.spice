@@ -6,9 +6,10 @@
 .include wire_loads.spice
 .include poly_loads.spice
 
-* Every analog block with the loop inputs brought out, so the stability bench can break them
+* Every analog block with OA1's inverting input and OA2's output brought out, so the stability bench can
+* break each loop there
 .subckt pranull_loops vdd vss vmid iref en clk bridge arm_a arm_b vout
-+ code0 code1 code2 code3 code4 code5 comp oa1_sense oa2_plus oa2_minus shift_up shift_down
++ code0 code1 code2 code3 code4 code5 comp oa1_sense oa2_out shift_up shift_down
 
 * bias
 xbias vdd vss en iref bridge ib_oa1 ib_oa2 ib_cmp shift_up shift_down arm_a arm_b vmid bias_mirror
@@ -62,7 +63,7 @@ xsegment
 xratio arm_a arm_b t0 t63 ratio_pair
 
 * transimpedance stage
-xoa2 vdd vss en ib_oa2 oa2_plus oa2_minus vout oa2
+xoa2 vdd vss en ib_oa2 arm_a arm_b oa2_out oa2
 xfeedback arm_b vout vss tia_feedback
 
 * comparator against mid-rail
@@ -85,5 +86,5 @@ xloads vss arm_a arm_b vout gp gn vmid wire_loads
 .subckt pranull_analog vdd vss vmid iref en clk bridge arm_a arm_b vout
 + code0 code1 code2 code3 code4 code5 comp shift_up shift_down
 xloops vdd vss vmid iref en clk bridge arm_a arm_b vout
-+ code0 code1 code2 code3 code4 code5 comp arm_a arm_a arm_b shift_up shift_down pranull_loops
++ code0 code1 code2 code3 code4 code5 comp arm_a vout shift_up shift_down pranull_loops
 .ends pranull_analog

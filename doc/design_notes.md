@@ -135,6 +135,21 @@ with the same 20 kOhm zero resistor brings the crossover back to about 1.1 MHz w
 resistor, which keeps the zero's frequency, gave only 61.8 degrees, and a larger resistor with the old 4.1 pF
 moved the crossover to 1.8 to 3.1 MHz.
 
+**Margin read through a break that moved OA1's input capacitance.** The stability bench broke the INIC loop
+with a 1 GH inductor at OA1's inverting input and drove that input through a 1 F capacitor. The pair's 4.3 pF
+then hung on the ideal source instead of on node A, which sees a few kOhm, and a pole near the crossover left
+the loop. The bench read 68.1 degrees at ff_hot where the loop had 58.7, and at ss, 1.62 V, -20 C with low
+passives the loop had 53.5 degrees at code 32 and 53.0 at code 63, under the 55 degree row. The crossing runs
+had no stability bench, so nothing showed it. Fix: the bench breaks each loop by Middlebrook's double injection
+(OA1 at its inverting input, OA2 at its output), which keeps each op-amp's loading on its node, and the zero
+resistor went from 20 kOhm to 33 kOhm (res_high_po 1/100). Its zero, near 0.75 MHz, now sits under the
+crossover and gives lead against node A's pole and the slices'. On the extracted layout the INIC loop crosses at
+1.3 to 1.7 MHz with 66.7 to 76.9 degrees over the three corners, the three crossings and codes 0, 32 and 63
+(`signoff sim` stability runs of this change). Of the sizes swept on the extracted netlist, 8.2 pF (64 x 64) with
+20 kOhm gave 60.1 degrees at the thin crossing and slowed the loop by 13 %, and 30 kOhm gave 64.0 degrees. The
+larger resistor left the re-zero's still checks as they were: 2 code changes at ss_cold with 30 kOhm and with
+35 kOhm, as before (idle bench at ss_cold on the extracted netlist with R1 changed).
+
 ## OA2 and its feedback
 
 **No model bin for a 1,200 um wide pair device.** nfet_01v8_lvt has no bin at W = 1,200 um in one device. Each
