@@ -26,6 +26,7 @@ blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spic
 | vmid | vdd/2, through about 1 kOhm of source impedance |
 | Clock | 1 MHz, rail to rail |
 | Bridge | two 4 kOhm arms, imbalance d within -1 % to +1 % at calibration |
+| Capacitance on bridge, arm_a and arm_b | at most 3 pF on each pin beyond the IP's own wiring, for OA1's 55 degrees of phase margin (Loops and noise) |
 | Full scale after calibration | +/-2 % dR/R, +/-0.5 V at the output |
 
 ## Pins
@@ -321,9 +322,22 @@ the sensor rests.
 
 ## Loops and noise
 
-Each loop is broken at its op-amp's input with the other loop closed, at the d = 0 null. At tt OA1 crosses
-over at 1.13 MHz with 72.8 degrees of margin and OA2 at 667 kHz with 95.1 degrees (stability bench at tt in the
-CI run of commit 279d7f8). The worst margins are at ff_hot (table above).
+Each loop is broken by Middlebrook's double injection, with the other loop closed, at the d = 0 null: a
+series voltage source and a shunt current source at the break, driven one at a time, give Tv and Ti, and the
+loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). Each op-amp's own input or output loading thus stays on the node
+that it loads. OA1's loop is broken at its inverting input, its only input inside the INIC loop, with node A
+driving it; OA2's loop at its output, which all of its feedback passes through. At tt OA1 crosses over at
+1.49 MHz with 74.7 degrees of margin and OA2 at 671 kHz with 91.6 degrees (`signoff sim` stability run at tt
+on the circuits of the change that set OA1's zero resistor to 33 kOhm, which the plot shows). OA1's margin is
+thinnest at ss, 1.62 V, -20 C with low passives, 66.7 degrees at code 63, and Pranull recorded runs (Loop
+margins at the crossings) give the other crossings and codes.
+
+Capacitance on the sensor pins adds to node A's pole. With 3 pF on each of bridge, arm_a and arm_b, OA1 keeps
+56.0 degrees at that crossing and 60.9 degrees at ff_hot (code 63); with 4 pF the crossing falls to 53.2
+degrees. These figures are without mismatch, as the rows judge them; over 16 mismatch samples at code 63 OA1's
+margin without added capacitance spreads from 58.3 to 70.0 degrees at that crossing and from 67.4 to 75.4 at
+ff_hot. A sensor bonded through pads adds 1 pF or more to each pin, so keep the sensor's wiring under 3 pF a
+pin.
 
 ![Loop gain and phase of OA1 and OA2 at tt](loop_gain.png)
 
@@ -334,8 +348,9 @@ The output noise density at the d = 0 null comes from the noise bench's .noise a
 The plots are written by scripts/plot_datasheet.py. `make plots` reruns their runs: the sweep bench at the
 three corners, the calibrate bench at tt (d = 0.5 % without mismatch, and d = -1 %, 0 and +1 % with 5 samples),
 the stability and noise benches at tt, and the model bench at tt. For this landing the script drew the loop
-gain, the noise density, the re-zero and the residual histogram from the runs of the CI run of commit 279d7f8
-(stability, noise and idle at tt, the model bench at tt and the 15 calibrate runs at tt), and the calibration
+gain from the `signoff sim` stability run at tt named above, the noise density, the re-zero and the residual
+histogram from the runs of the CI run of commit 279d7f8 (noise and idle at tt, the model bench at tt and the
+15 calibrate runs at tt), and the calibration
 and the code sweep from `signoff sim` runs of the calibrate bench (tt, d = 0.5 %) and the sweep bench (three
 corners) on the circuits of that commit. `make plots` itself was not run end to end.
 

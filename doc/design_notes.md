@@ -144,8 +144,8 @@ had no stability bench, so nothing showed it. Fix: the bench breaks each loop by
 (OA1 at its inverting input, OA2 at its output), which keeps each op-amp's loading on its node, and the zero
 resistor went from 20 kOhm to 33 kOhm (res_high_po 1/100). Its zero, near 0.75 MHz, now sits under the
 crossover and gives lead against node A's pole and the slices'. On the extracted layout the INIC loop crosses at
-1.3 to 1.7 MHz with 66.7 to 76.9 degrees over the three corners, the three crossings and codes 0, 32 and 63
-(`signoff sim` stability runs of this change). Of the sizes swept on the extracted netlist, 8.2 pF (64 x 64) with
+1.3 to 1.7 MHz with 66.7 to 76.9 degrees over the three corners at code 32 and the three crossings at codes
+0, 32 and 63 (`signoff sim` stability runs of this change). Of the sizes swept on the extracted netlist, 8.2 pF (64 x 64) with
 20 kOhm gave 60.1 degrees at the thin crossing and slowed the loop by 13 %, and 30 kOhm gave 64.0 degrees. The
 larger resistor left the re-zero's still checks as they were: 2 code changes at ss_cold with 30 kOhm and with
 35 kOhm, as before (idle bench at ss_cold on the extracted netlist with R1 changed).

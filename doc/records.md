@@ -60,6 +60,37 @@ OA1's gain at ss_cold_low_passives has 1.4 dB of margin, the thinnest of the set
 (benches/mirror.sp) gives the same I0 at ss_cold and ff_hot as at the two crossings with those devices,
 since it holds no kit passive: 99.79 uA and 101.81 uA, and 100.17 uA at tt.
 
+## Loop margins at the crossings
+
+benches/stability.sp breaks each loop by double injection (Pranull datasheet, Loops and noise). These runs
+were made with `signoff sim` on the circuits of the change that set OA1's zero resistor to 33 kOhm, with OA1's
+first stage, the slices, OA2, RF with CF and R01 with R02 extracted; `make records` repeats them. Phase margin
+in degrees, with the crossover frequency:
+
+| Corner | OA1, code 0 | OA1, code 32 | OA1, code 63 | OA2, code 32 |
+|---|---|---|---|---|
+| ss_cold_low_passives | 67.8 (1.33 MHz) | 67.1 (1.30 MHz) | 66.7 (1.29 MHz) | 88.7 (911 kHz) |
+| ff_low_supply | 76.9 (1.25 MHz) | 76.2 (1.22 MHz) | 75.8 (1.21 MHz) | 91.2 (565 kHz) |
+| ff_hot_high_passives | 76.2 (1.74 MHz) | 76.3 (1.68 MHz) | 76.1 (1.67 MHz) | 93.6 (493 kHz) |
+
+The project's row phase_margin_oa1_low_passives in benches/records.toml holds OA1's margin at
+ss_cold_low_passives, codes 0, 32 and 63, to the specification's 55 degrees.
+
+Capacitance on the sensor pins, added on each of bridge, arm_a and arm_b, at code 63. OA1's margin in degrees:
+
+| Corner | 0 pF | 2 pF | 3 pF | 4 pF | 5 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| ff_hot | 72.8 | 64.4 | 60.9 | 57.9 | 55.1 | 44.8 |
+| ss_cold_low_passives | 66.7 | 59.1 | 56.0 | 53.2 | 50.7 | 41.3 |
+
+OA2 keeps 84.9 degrees or more in every one of these runs. The largest capacitance that keeps OA1's 55 degrees
+at both corners without mismatch, as the rows judge it, is 3 pF on each pin, which the Pranull datasheet
+(Operating conditions) states.
+
+With mismatch, 16 fixed-seed samples at code 63: OA1 reads 67.4 to 75.4 degrees at ff_hot (72.8 without
+mismatch) and 58.3 to 70.0 degrees at ss_cold_low_passives (66.7 without), and OA2 88.9 to 89.9 and 87.9 to
+90.8 degrees. No limit applies to these samples; they show how far mismatch moves the margins.
+
 ## Input common-mode range at ss_cold
 
 benches/oa1_common_mode.sp and benches/oa2_common_mode.sp break each loop as the open-loop benches do and
