@@ -37,35 +37,36 @@ null lies at alpha = (1-d)/(1+d). One code step moves the output by about 12.5 m
 OA1's first stage, the 64 output slices, OA2, RF with CF and R01 with R02 are drawn in Magic (layout/), and
 every whole-chain row simulates their extracted netlists (the slices with their parallel fingers merged by
 scripts/merge_fingers.py). The bias mirror, steering tree, trim segment and comparator are simulated from their
-schematics, with the estimated loads of the long nets between blocks and the poly bodies' substrate
-capacitance. Each figure below is from the CI run of commit 279d7f8 (`.ci/run` on a fresh clone); the Pranull
-datasheet (Specification rows, Modes, Model and Drawn blocks) tabulates every corner. Rows marked "project" are
-this design's own, beyond the specification.
+schematics, with the estimated loads of the long nets between blocks and the poly bodies' substrate capacitance.
+Each figure below is from the CI run of commit de63557 (`.ci/run` on a fresh clone) unless its row names another
+run; the Pranull datasheet (Specification rows, Modes, Model and Drawn blocks) tabulates every corner. Rows
+marked "project" are this design's own, beyond the specification.
 
 | Figure | Limit | Result | Run (configuration, bench, corner) |
 |---|---|---|---|
 | Residual offset after calibration, d = -1 % to +1 %, 5 samples | 25 mV | 7.96 mV worst (ss_cold), rounded to the nearest step | signoff/pranull.toml, calibrate, each corner |
 | Residual offset with rounding (project) | 12 mV | 7.96 mV | the same calibrate runs |
 | Calibration time after en | 40 us | 34.8 us | signoff/pranull.toml, calibrate, every corner |
-| Start-up error at the first decision (project) | 1 mV | 0.40 mV | signoff/pranull.toml, startup, ff_hot |
+| Start-up error at the first decision (project) | 1 mV | 0.42 mV | signoff/pranull.toml, startup, ff_hot |
 | Code step within vmid +/- 0.5 V | 10 to 15 mV | 12.34 to 13.14 mV | signoff/pranull.toml, sweep, tt |
 | Nonlinearity over +/-2 % dR/R | 0.1 % FS | 0.0005 % FS | signoff/pranull.toml, linearity, ss_cold |
-| Phase margin, OA1 and OA2 | 55 deg | 68.1 and 92.8 deg | signoff/pranull.toml, stability, ff_hot |
+| Phase margin, OA1 and OA2, each loop broken by double injection | 55 deg | 72.4 and 89.3 deg | signoff/pranull.toml, stability, ss_cold and ff_hot |
+| OA1 phase margin at ss, 1.62 V, -20 C, low passives, codes 0, 32 and 63 (project, recorded) | 55 deg | 66.7 deg | benches/records.toml, stability, ss_cold_low_passives (`signoff sim` on commit de63557) |
 | Output noise, 1 Hz to 1 kHz | 150 uV | 110.2 uV | signoff/pranull.toml, noise, ff_hot |
 | Offset drift, -20 C to 85 C | 30 mV | 2.17 mV | signoff/pranull.toml, drift, tt |
 | Supply current, vdd pin | 700 uA | 333.7 uA | signoff/pranull.toml, supply, tt |
 | OA1 and OA2 open-loop gain | 80 dB | 90.6 and 110.5 dB | signoff/pranull.toml, oa1_open_loop and oa2_open_loop, ss_cold |
 | OA1, OA2 and comparator offset sigma, 30 samples | 0.3, 0.3, 3 mV | 0.245, 0.225, 1.13 mV | signoff/pranull.toml, offset benches, ss_cold and ff_hot |
 | Logic bench and flow | no failure, no negative slack | 3843 checks, 0 failures; 0.123 ns hold slack | signoff/pranull.toml, logic and flow |
-| Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 68.9 deg, OA2 92.2 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
+| Drawn blocks: DRC, LVS, extraction and phase margin | 55 deg | all pass; OA1 72.9 deg at ss_cold, OA2 88.7 deg at ff_hot | signoff/oa1.toml, oa2.toml, tia_feedback.toml, ratio_pair.toml, stability |
 | Model against the transistor code sweep | 10 mV | 0.46 mV | signoff/pranull.toml, model, ff_hot |
-| Residual predicted by the model with rounding, 99.73rd percentile of 10,000 draws | 25 mV, and 12 mV (project) | 11.15 mV | signoff/pranull.toml, model, ff_hot |
+| Residual predicted by the model with rounding, 99.73rd percentile of 10,000 draws | 25 mV, and 12 mV (project) | 11.43 mV | signoff/pranull.toml, model, tt |
 | Model against calibrations without mismatch at d = -1 %, 0, +1 % (project) | 1 mV, 0 codes | 0.16 mV, 0 codes | signoff/pranull.toml, model, tt |
 | Re-zero window, both shifts in code steps (project) | 1.01 to 1.15 | 1.072 to 1.081 | signoff/pranull.toml, shift, each corner |
-| Residual 40 us after d steps by +0.2 % while idle (project) | 12 mV | 4.40 mV | signoff/pranull.toml, idle, ss_cold |
+| Residual 40 us after d steps by +0.2 % while idle (project) | 12 mV | 4.39 mV | signoff/pranull.toml, idle, ss_cold |
 | Code changes over 20 us of still re-zero checks (project) | 0 | 2 at ss_cold, unmet; 0 at tt and ff_hot | signoff/pranull.toml, idle, each corner |
 | vdd current while held (project) | 1 uA | 0.239 uA | signoff/pranull.toml, hold, ff_hot |
-| Output after a hold against before it (project) | 1 mV | 0.12 mV | signoff/pranull.toml, hold, ff_hot |
+| Output after a hold against before it (project) | 1 mV | 0.13 mV | signoff/pranull.toml, hold, ff_hot |
 | Range fault: broken sensors keep one sign over the code range; flag with arm A open; no flag in range (project) | 0; high; low | 0 cases; high at edge 40.5; low in all 45 runs | signoff/pranull.toml, fault_ends (each corner), calibrate |
 
 The stretch rows (15 mV residual, 80 uV noise) are printed and gate nothing. The residual stretch is met on
@@ -102,17 +103,19 @@ make test
 ```
 
 This runs the model's tests, builds the leaf-cell netlists, the generated arrays, the layouts and the d_cosim
-library, runs `signoff run` on every configuration in signoff/, prints signoff/pending and ends with a
-`passed, failed` line. On the 8-core machine, `.ci/run` on a fresh clone of commit 279d7f8 took 71.9 minutes
-of wall time, over the 30-minute aim and over an hour. For its
-first 28 minutes a 300-sample offset record shared two of the eight cores. That run ended with 4 configurations
-passed and pranull failed, for two reasons that the later commits address but that no further whole CI run
-has checked: rezero_still missed at ss_cold and was not yet in signoff/pending, and the planted segment fault
-voided the model bench (its fault-rate draws found no null beyond the wider trim range) instead of failing the
-rounded residual row. The whole-chain configuration takes most of the time: 45 calibration and 45 start-up runs
-of 144 to 325 s of wall time each on the loaded machine, the model bench at three corners (about 15 minutes of
-wall time each), which runs again for the planted segment fault, and the idle and hold transients at three
-corners.
+library, runs `signoff run` on every configuration in signoff/, prints signoff/pending and ends with a `passed,
+failed` line. On the 8-core machine, `.ci/run` on a fresh clone of commit de63557 took 113.8 minutes of wall
+time, over the 30-minute aim and over an hour, and ended with every configuration passed or open (`signoff: 5
+passed, 0 failed`; pranull is SIGNOFF OPEN, failing only rezero_still, which signoff/pending lists). For its
+first ten minutes, `signoff sim` runs of the stability bench with mismatch (Pranull recorded runs, Loop margins
+at the crossings) shared six of the eight cores, and one calibrate run shared a core for five minutes later on.
+The whole-chain configuration takes most of the time: its spec rows took 72 minutes (45 calibration and 45
+start-up runs, the model bench at three corners, the idle and hold transients at three corners) and its planted
+faults 24 minutes, of which the segment fault reruns the model bench at three corners. Each stability run is
+four AC analyses of the whole chain, two for each loop's double injection; oa1's three, under that shared load,
+took 10 minutes. The summed run times of the whole-chain benches were 11,945 s for start-up, 9,868 s for
+calibrate, 3,378 s for the model bench, 1,762 s for the code sweep (one run), 1,471 s for idle and 981 s for
+hold.
 
 ## What you need
 
@@ -134,7 +137,7 @@ corners.
 | clk | input | 1 MHz; the comparator decides on rising edges |
 | mode | input | sampled when en rises; 1 calibrates, 0 applies code_in |
 | code_in[5:0] | input | code on pins (mode 0) |
-| bridge, arm_a, arm_b | analog | bridge top, node A, node B |
+| bridge, arm_a, arm_b | analog | bridge top, node A, node B; at most 3 pF on each beyond the IP's own wiring |
 | vout | output | transimpedance output |
 | code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held; vout still settles when done rises, since the final code and the move of Ih to vmid come on that edge: read it 5 us after done, where the residual rows read it |
 | hold | input | high: the analog powers down and the code is kept; falling: the analog restarts with the kept code |

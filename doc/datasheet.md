@@ -40,7 +40,7 @@ blocks (spice/wire_loads.spice) and the poly bodies' substrate capacitance (spic
 | clk | input | 1 MHz; the comparator decides on rising edges |
 | mode | input | sampled when en rises; 1 calibrates, 0 applies code_in |
 | code_in[5:0] | input | code on pins (mode 0) |
-| bridge, arm_a, arm_b | analog | bridge top, node A, node B |
+| bridge, arm_a, arm_b | analog | bridge top, node A, node B; at most 3 pF on each beyond the IP's own wiring (Operating conditions) |
 | vout | output | transimpedance output |
 | code[5:0], done | output | applied code; done rises on the falling edge after rising edge 35 (mode 1) or 10 (mode 0), and falls while held; vout still settles when done rises, since the final code and the move of Ih to vmid come on that edge: read it 5 us after done, where the residual rows read it |
 | hold | input | high: analog powered down, code kept; falling: restart with the kept code (Modes) |
@@ -59,7 +59,7 @@ read it 5 us after done, where the residual rows read it. Every decision is take
 code nearest the null and the residual offset lies within about half a step of vmid.
 
 The figure below is a calibration at tt with the sensor 0.5 % out of balance, without mismatch, which ends on
-code 22 with +3.05 mV of residual (`make calibrate` on the circuits of commit 279d7f8). Without the rounding it
+code 22 with +3.05 mV of residual (`make calibrate` on the circuits of commit de63557). Without the rounding it
 would have kept code 21, 9.6 mV below vmid.
 
 ![Start-up calibration at tt](calibration.png)
@@ -141,7 +141,7 @@ eight then ends mid-range without a fault, so this case is not always flagged.
 
 ### Mode figures
 
-Every figure is from the CI run of commit 279d7f8, without mismatch unless the row says otherwise. The idle bench
+Every figure is from the CI run of commit de63557, without mismatch unless the row says otherwise. The idle bench
 calibrates at d = 0, raises idle at 44 us, steps d to +0.2 % at 64 us through a bench switch in the sensor,
 lowers idle at 100 us and reads the residual at 104 us. The hold bench calibrates at d = 0 and holds from 48 us
 to 64 us.
@@ -149,10 +149,10 @@ to 64 us.
 | Row (project) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Re-zero window, both shifts in code steps (shift bench) | 1.01 to 1.15 | 1.081 | 1.072 | 1.073 |
-| Residual 40 us after the step of d, with the code moved by 4 (idle bench) | at most 12 mV | 3.98 mV | 4.40 mV | 3.82 mV |
+| Residual 40 us after the step of d, with the code moved by 4 (idle bench) | at most 12 mV | 3.98 mV | 4.39 mV | 3.82 mV |
 | Code changes over 20 us of still checks (idle bench) | 0 | 0 | 2, unmet | 0 |
-| vdd current while held, 5 us to 15 us after hold rises (hold bench) | at most 1 uA | 0.086 uA | 0.131 uA | 0.239 uA |
-| Output after done rises again, against before the hold (hold bench) | at most 1 mV | 0.04 mV | 0.03 mV | 0.12 mV |
+| vdd current while held, 5 us to 15 us after hold rises (hold bench) | at most 1 uA | 0.087 uA | 0.135 uA | 0.239 uA |
+| Output after done rises again, against before the hold (hold bench) | at most 1 mV | 0.05 mV | 0.03 mV | 0.13 mV |
 | Cases of arm A open, arm B open and d = +/-4 % whose output changes sign from code 0 to 63 (fault_ends) | 0 | 0 | 0 | 0 |
 | fault 0.5 us after edge 40 with arm A open (calibrate) | high | high | | |
 | fault after every calibration at d = -1 %, 0 and +1 %, 5 samples (calibrate) | low | low | low | low |
@@ -169,7 +169,7 @@ The re-zero after the step at tt, with the code, idle, and the checks' half-step
 
 ## Specification rows
 
-Every figure below is from the CI run of commit 279d7f8 (`.ci/run` on a fresh clone, which runs `signoff run`
+Every figure below is from the CI run of commit de63557 (`.ci/run` on a fresh clone, which runs `signoff run`
 on every configuration in signoff/), read from its spec/table.md and run logs. Worst is over the corners
 named, and over 5 or 30 mismatch samples where the row asks for them. Corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
@@ -181,12 +181,12 @@ signoff prints as "met on the schematic". Project rows are this design's own, be
 | Residual output offset after calibration, d = -1 % to +1 %, mismatch | at most 25 mV | 7.96 mV | ss_cold, d = 0, sample 4 | extracted core | met (stretch of 15 met) |
 | Residual with rounding, the same runs | at most 12 mV | 7.96 mV | ss_cold, d = 0, sample 4 | extracted core | met (project row) |
 | Calibration done after en, 1 MHz clock | at most 40 us | 34.80 us | every run | extracted core | met |
-| Start-up over by edge 10, code 32 on the pins | at most 1 mV | 0.40 mV | ff_hot, d = +1 %, sample 1 | extracted core | met (project row) |
+| Start-up over by edge 10, code 32 on the pins | at most 1 mV | 0.42 mV | ff_hot, d = +1 %, sample 1 | extracted core | met (project row) |
 | Nonlinearity over +/-2 % dR/R, share of full scale | at most 0.1 % | 0.00045 % | ss_cold | extracted core | met |
 | Smallest signed code step within vmid +/- 0.5 V | at least 10 mV | 12.34 mV | tt | extracted core | met |
 | Largest signed code step within vmid +/- 0.5 V | at most 15 mV | 13.14 mV | tt | extracted core | met |
-| Phase margin of OA1 in the INIC loop | at least 55 deg | 68.1 deg | ff_hot | extracted core | met |
-| Phase margin of OA2 in the transimpedance loop | at least 55 deg | 92.8 deg | ff_hot | extracted core | met |
+| Phase margin of OA1 in the INIC loop | at least 55 deg | 72.4 deg | ss_cold | extracted core | met |
+| Phase margin of OA2 in the transimpedance loop | at least 55 deg | 89.3 deg | ff_hot | extracted core | met |
 | Output noise 1 Hz to 1 kHz, .noise | at most 150 uV | 110.2 uV | ff_hot | extracted core | met (stretch of 80 missed) |
 | Offset drift -20 C to 85 C, code held from 27 C, mismatch | at most 30 mV | 2.17 mV | tt, sample 5 | extracted core | met |
 | Supply current after calibration, vdd pin alone | at most 700 uA | 333.7 uA | tt | extracted core | met |
@@ -197,7 +197,7 @@ signoff prints as "met on the schematic". Project rows are this design's own, be
 | Comparator offset sigma, 30 samples | at most 3 mV | 1.13 mV | ff_hot | schematic | met |
 | Lowest iref pin voltage from the first decision to the residual read | at least 0.2 V | 0.722 V | ss_cold, d = -1 %, sample 1 | extracted core | met (project row) |
 | Model against transistors, code sweep within vmid +/- 0.5 V at d = -1 %, 0, +1 % | at most 10 mV | 0.46 mV | ff_hot | model and extracted core | met |
-| Residual predicted by the model, 99.73rd percentile of 10,000 draws, with rounding | at most 25 mV, and 12 mV | 11.15 mV | ff_hot | model | met (12 mV is a project row) |
+| Residual predicted by the model, 99.73rd percentile of 10,000 draws, with rounding | at most 25 mV, and 12 mV | 11.43 mV | tt | model | met (12 mV is a project row) |
 | Model against calibrations without mismatch at tt, residual and final code | at most 1 mV, 0 codes | 0.16 mV, 0 | tt | model and extracted core | met (project rows) |
 | Calibration logic bench, failures | at most 0 | 0 | Icarus | logic | met |
 | Calibration logic bench, checks | at least 64 | 3843 | Icarus | logic | met |
@@ -209,9 +209,9 @@ The rows of the modes are in the Modes section above. The worst figures of the m
 
 | Corner | Residual (mV) | Start-up error (mV) | Output noise (uV rms) | Model agreement (mV) | Model residual (mV) |
 |---|---|---|---|---|---|
-| tt | 6.85 | 0.26 | 106.1 | 0.23 | 11.14 |
-| ss_cold | 7.96 | 0.28 | 101.4 | 0.22 | 11.11 |
-| ff_hot | 4.83 | 0.40 | 110.2 | 0.46 | 11.15 |
+| tt | 6.85 | 0.27 | 106.1 | 0.23 | 11.43 |
+| ss_cold | 7.96 | 0.25 | 101.4 | 0.22 | 11.31 |
+| ff_hot | 4.83 | 0.42 | 110.2 | 0.46 | 11.18 |
 
 With rounding the transistor residuals lie on both sides of vmid, from -6.85 to +7.96 mV. The noise figure is a
 `.noise` analysis of the whole chain. The kit's res_high_po model in the combined models that the benches
@@ -247,8 +247,7 @@ The search runs in Python as the logic runs it, over 10,000 draws with d uniform
 Each draw takes offsets and the R01/R02 ratio from the spreads, and each decision sees the comparator's
 offset, fresh decision noise, the kickback, and the share of the last step still settling (or the start-up
 error at the first decision). The table gives the parameters that the model bench printed at each corner on the
-circuits of commit 279d7f8 (`signoff sim signoff/pranull.toml model`), after the OA1 and OA2 headroom redesign
-and with the measured shifts.
+circuits of commit de63557 (the model bench in the CI run of that commit), with the measured shifts.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -261,12 +260,12 @@ and with the measured shifts.
 | Systematic offset OA1, OA2, comparator (mV) | 0.002, -0.017, -0.059 | -0.011, -0.017, 0.020 | 0.012, -0.014, -0.332 |
 | Offset sigma OA1, OA2, comparator (mV) | 0.244, 0.235, 1.48 | 0.247, 0.233, 1.46 | 0.243, 0.238, 1.50 |
 | R01/R02 ratio sigma (%) | 0.135 | 0.135 | 0.135 |
-| Step time constant to 63 % (us) | 0.063 | 0.061 | 0.059 |
+| Step time constant to 63 % (us) | 0.064 | 0.062 | 0.060 |
 | Share of a step left at the next decision (%) | -0.035 | -0.039 | -0.029 |
-| Start-up error at edge 10 (mV) | -0.02 | -0.08 | 0.12 |
+| Start-up error at edge 10 (mV) | -0.01 | -0.07 | 0.12 |
 | Kickback (mV) | -0.024 | -0.028 | -0.019 |
-| Decision noise, 1 Hz to 100 MHz (mV rms) | 1.71 | 1.55 | 1.92 |
-| Model residual with rounding, mean and largest of 10,000 draws (mV) | 0.47, 14.22 | 0.55, 14.67 | 0.06, 13.13 |
+| Decision noise, 1 Hz to 100 MHz (mV rms) | 1.79 | 1.64 | 1.97 |
+| Model residual with rounding, mean and largest of 10,000 draws (mV) | 0.47, 14.22 | 0.55, 14.67 | 0.06, 15.06 |
 | Share of draws within 25 mV (%) | 100 | 100 | 100 |
 
 The histogram shows the model's residual over its draws at tt, with the whole chain's calibrations at tt
@@ -299,23 +298,23 @@ and alpha replaced by the straight line that fits the measured string best.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Shifts down and up (mV), and the window in steps | 6.88, 6.89, 1.080 | 7.53, 7.53, 1.072 | 6.16, 6.16, 1.072 |
-| Residual with rounding, 99.73rd percentile of 10,000 draws (mV) | 11.14 | 11.11 | 11.15 |
-| Residual, largest of 10,000 draws (mV) | 14.22 | 14.67 | 13.13 |
-| Draws within 12 mV (%) | 99.90 | 99.92 | 99.93 |
+| Residual with rounding, 99.73rd percentile of 10,000 draws (mV) | 11.43 | 11.31 | 11.18 |
+| Residual, largest of 10,000 draws (mV) | 14.22 | 14.67 | 15.06 |
+| Draws within 12 mV (%) | 99.87 | 99.86 | 99.91 |
 | Agreement with the transistor sweeps, and with the ideal law (mV) | 0.23, 4.17 | 0.22, 4.55 | 0.46, 3.60 |
-| Code changes per still check, 10,000 parts and 200 checks each | 0.019 | 0.015 | 0.028 |
-| Parts whose code changed during the still checks (%) | 37.3 | 30.2 | 48.3 |
+| Code changes per still check, 10,000 parts and 200 checks each | 0.020 | 0.016 | 0.029 |
+| Parts whose code changed during the still checks (%) | 39.1 | 32.3 | 49.8 |
 | d from 0 to +0.2 % without mismatch or noise: codes, checks, time to the new code | 4, 8, 30 us | 4, 8, 30 us | 4, 8, 30 us |
-| Parts on the new code within 40 us with noise (%), and the longest time | 97.8, 86 us | 98.2, 88 us | 97.1, 80 us |
+| Parts on the new code within 40 us with noise (%), and the longest time | 97.7, 86 us | 98.1, 88 us | 97.0, 80 us |
 | Fault with d within +/-1 %, with the null inside the range, and a step or more beyond an end (%) | 0, 0, 100 | 0, 0, 100 | 0, 0, 100 |
 
 At tt the bench also pairs the model with three whole-chain calibrations without mismatch. Both end on codes
 51, 32 and 12 at d = -1 %, 0 and +1 %, and the residuals differ by at most 0.16 mV (-5.42 against -5.32 mV,
-4.48 against 4.64 mV, 1.64 against 1.73 mV). The figures come from `signoff sim signoff/pranull.toml model` at
-each corner on the circuits of commit 279d7f8, which the CI run of that commit repeats.
+4.48 against 4.64 mV, 1.64 against 1.73 mV). The figures come from the model bench at each corner in the CI run
+of commit de63557.
 
 Note that the re-zero moves the code of a third to a half of still parts at least once in 200 checks. The
-window is only 0.07 to 0.08 steps wider than a step, against 1.5 to 1.9 mV rms of noise at each decision.
+window is only 0.07 to 0.08 steps wider than a step, against 1.6 to 2.0 mV rms of noise at each decision.
 Such a part moves between the two codes that lie nearest its null,
 so the residual when idle falls stays within the window, and each move kicks the output for about 2 us while
 the sensor rests.
@@ -327,8 +326,8 @@ series voltage source and a shunt current source at the break, driven one at a t
 loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). Each op-amp's own input or output loading thus stays on the node
 that it loads. OA1's loop is broken at its inverting input, its only input inside the INIC loop, with node A
 driving it; OA2's loop at its output, which all of its feedback passes through. At tt OA1 crosses over at
-1.49 MHz with 74.7 degrees of margin and OA2 at 671 kHz with 91.6 degrees (`signoff sim` stability run at tt
-on the circuits of the change that set OA1's zero resistor to 33 kOhm, which the plot shows). OA1's margin is
+1.49 MHz with 74.7 degrees of margin and OA2 at 671 kHz with 91.6 degrees (stability bench at tt in the CI
+run of commit de63557, which the plot shows). OA1's margin is
 thinnest at ss, 1.62 V, -20 C with low passives, 66.7 degrees at code 63, and Pranull recorded runs (Loop
 margins at the crossings) give the other crossings and codes.
 
@@ -348,24 +347,25 @@ The output noise density at the d = 0 null comes from the noise bench's .noise a
 The plots are written by scripts/plot_datasheet.py. `make plots` reruns their runs: the sweep bench at the
 three corners, the calibrate bench at tt (d = 0.5 % without mismatch, and d = -1 %, 0 and +1 % with 5 samples),
 the stability and noise benches at tt, and the model bench at tt. For this landing the script drew the loop
-gain from the `signoff sim` stability run at tt named above, the noise density, the re-zero and the residual
-histogram from the runs of the CI run of commit 279d7f8 (noise and idle at tt, the model bench at tt and the
-15 calibrate runs at tt), and the calibration
-and the code sweep from `signoff sim` runs of the calibrate bench (tt, d = 0.5 %) and the sweep bench (three
-corners) on the circuits of that commit. `make plots` itself was not run end to end.
+gain, the noise density, the re-zero and the residual histogram from the runs of the CI run of commit de63557
+(stability, noise and idle at tt, the model bench at tt and the
+15 calibrate runs at tt); the calibration from a `signoff sim` run of the calibrate bench at tt, d = 0.5 %, on
+the circuits of that commit; and the code sweep from `signoff sim` runs of the sweep bench at the three corners
+on the circuits of commit 279d7f8, whose DC transfer the later change of OA1's zero resistor does not touch.
+`make plots` itself was not run end to end.
 
 ## Drawn blocks
 
 Each drawn block has its own configuration of kind analog, which judges DRC (the kit's KLayout deck and
 Magic's full rules), LVS, the capacitance extraction and the phase margin of the loop that the block closes,
-with that block extracted and the rest from schematics. Figures from the same CI run:
+with that block extracted and the rest from schematics. Figures from the CI run of commit de63557:
 
 | Configuration | Cells | Area (um2) | Wiring (fF) | Phase margin tt / ss_cold / ff_hot (deg) | Verdict |
 |---|---|---|---|---|---|
-| signoff/oa1.toml | oa1_core, output_slice | 83,524 and 293 | 6,660 and 61 | OA1 73.7 / 76.1 / 68.9 | PASS |
-| signoff/oa2.toml | oa2 | 20,325 | 2,308 | OA2 94.5 / 96.8 / 92.2 | PASS, layout fault caught |
-| signoff/tia_feedback.toml | tia_feedback | 3,980 | 34 | OA2 94.9 / 97.0 / 93.4 | PASS |
-| signoff/ratio_pair.toml | ratio_pair | 49,795 | 335 | OA1 69.4 / 69.8 / 67.1 | PASS |
+| signoff/oa1.toml | oa1_core, output_slice | 83,524 and 293 | 6,663 and 61 | OA1 75.3 / 72.9 / 73.8 | PASS |
+| signoff/oa2.toml | oa2 | 20,325 | 2,308 | OA2 91.0 / 93.2 / 88.7 | PASS, layout fault caught |
+| signoff/tia_feedback.toml | tia_feedback | 3,980 | 34 | OA2 93.3 / 95.5 / 91.0 | PASS |
+| signoff/ratio_pair.toml | ratio_pair | 49,795 | 336 | OA1 79.9 / 78.3 / 77.0 | PASS |
 
 The whole chain reads the output slice with its parallel fingers merged (scripts/merge_fingers.py), with every
 capacitor that Magic extracted.
@@ -398,5 +398,5 @@ The supply bench reads the IP's own vdd pin while it calibrates. After done it d
 110 uA are the bridge current and the reference and about 4 uA the half-step source. With en low, or while
 held, every block is off: the bias mirror parks its gates, oa1_core parks gp at vdd and gn at vss and holds its
 mirror gate at vss, node B is pulled to vss, and the comparator holds out low. Held with the clock running, the
-vdd pin draws 0.086 uA at tt and 0.239 uA at ff_hot (Modes, Mode figures). The figures are from the CI run of
-commit 279d7f8.
+vdd pin draws 0.087 uA at tt and 0.239 uA at ff_hot (Modes, Mode figures). The figures are from the CI run of
+commit de63557.

@@ -63,7 +63,7 @@ since it holds no kit passive: 99.79 uA and 101.81 uA, and 100.17 uA at tt.
 ## Loop margins at the crossings
 
 benches/stability.sp breaks each loop by double injection (Pranull datasheet, Loops and noise). These runs
-were made with `signoff sim` on the circuits of the change that set OA1's zero resistor to 33 kOhm, with OA1's
+were made with `signoff sim` on the circuits of commit de63557 (OA1's zero resistor at 33 kOhm), with OA1's
 first stage, the slices, OA2, RF with CF and R01 with R02 extracted; `make records` repeats them. Phase margin
 in degrees, with the crossover frequency:
 
