@@ -299,11 +299,11 @@ C {sky130_fd_pr/res_high_po.sym} 1440 1600 0 0 {name=R1 W=1 L=100 model=res_high
 C {devices/lab_pin.sym} 1440 1570 0 0 {name=l209 lab=gp}
 C {devices/lab_pin.sym} 1440 1630 0 0 {name=l210 lab=miller}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l211 lab=vss}
-T {Miller zero: 33 kOhm, LHP zero near 0.75 MHz under the 1.3 MHz crossover, lead against node A's and the slices' poles} 1480 1645 0 0 0.2 0.2 {}
+T {Miller zero: 33 kOhm, LHP zero near 0.75 MHz under the 1.3 to 1.7 MHz crossover, lead against node A's and the slices' poles} 1480 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1570 0 0 {name=l212 lab=miller}
 C {devices/lab_pin.sym} 1800 1630 0 0 {name=l213 lab=cc}
-T {Miller: 6.3 pF, crossover near 1.3 MHz with the pair at 2.5 uA per side} 1840 1645 0 0 0.2 0.2 {}
+T {Miller: 6.3 pF, crossover at 1.3 to 1.7 MHz over the corners with the pair at 2.5 uA per side} 1840 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l214 lab=gn}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l215 lab=vss}
